@@ -10,13 +10,16 @@ rchop chop_source chop 10k
 vmv mv_source 0 pwl(0 0 80u 0 80.01u {vdd} 120u {vdd} 120.01u 0 160u 0 160.01u {vdd})
 rmv mv_source mv 10k
 rhigh vdd high 10k
-xfront vdd 0 chop vp src0 src1 src2 src3 src4 src5 vpark nbias frontend
+xfront vdd 0 chop vp src0 src1 src2 src3 src4 src5 vpark ibias_ota ibias_vcm ibias_clk frontend
 xcore vdd 0 src0 src1 src2 src3 src4 src5 high 0 0 0 0 0 0 mv vq vpark bipolar_core
-xbias_load nbias_load nbias 0 0 sg13_lv_nmos w=1u l=2u
-rbias_load vdd nbias_load 1meg
+* next stage of the bias branches
+xota_diode ibias_ota ibias_ota 0 0 sg13_lv_nmos w=0.5u l=4u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xvcm vdd 0 ibias_vcm vcm vcm_ref
+xclock_diode ibias_clk ibias_clk 0 0 sg13_lv_nmos w=0.5u l=4u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * replica devices fed by a copy of the unit sources, with feed and collector currents measured
-xreplica vdd 0 vp one_fed five_fed r0 r1 r2 r3 r4 r5 rpark rbias current_sources
+xreplica vdd 0 vp one_fed five_fed r0 r1 r2 r3 r4 r5 rpark rbias rbias rbias rbias current_sources
+xrbias rbias rbias 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vfeed_one one_fed one 0
 vcollector_one one one_collector 0
 xq_one one_collector one 0 0 npn13G2 selft=0

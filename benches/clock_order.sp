@@ -7,18 +7,16 @@ vsupply supply 0 {vdd}
 vsense supply supply_clock 0
 rsupply supply_clock vdd 10
 
-* nbias as the loop gives it: a diode of the unit size fed through rhigh, so that the
-* current follows the resistor corner and temperature (about 50 nA at ss_cold, 180 nA at ff_hot)
+* the clock branch as the loop gives it: half a unit fed through rhigh into the block's diode, so
+* that the current follows the resistor corner and temperature (about 25 nA at ss_cold, 90 nA at ff_hot)
 vbias_sense supply bias_top 0
-xrbias bias_top nbias 0 rhigh w=0.5e-6 l=3.3e-3 m=1 b=0
-xdiode nbias nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-cgates nbias 0 1p
+xrbias bias_top ibias 0 rhigh w=0.5e-6 l=6.6e-3 m=1 b=0
 
 * bench clock through a source impedance
 vclock clock_source 0 pulse(0 {vdd} 10u 5n 5n 10u 20u)
 rclock clock_source clk 1k
 
-xdut vdd 0 nbias clk strobe az int mv clk_s rst_win clock_phases
+xdut vdd 0 ibias clk strobe az int mv clk_s rst_win clock_phases
 
 * next stages: comparator clock, switch drivers, sequencer input
 cstrobe strobe 0 20f
@@ -30,7 +28,7 @@ crst_win rst_win 0 20f
 
 .control
 set num_threads=1
-save v(clk) v(strobe) v(az) v(int) v(mv) v(clk_s) v(rst_win) v(vdd) v(nbias) i(vsense) i(vbias_sense)
+save v(clk) v(strobe) v(az) v(int) v(mv) v(clk_s) v(rst_win) v(vdd) v(ibias) i(vsense) i(vbias_sense)
 tran 5n 71u 0 10n
 
 let half = v(vdd)[length(v(vdd)) - 1] / 2

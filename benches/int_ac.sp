@@ -8,16 +8,16 @@ int_ac: loop gain of the integrator amplifier in az, its largest feedback factor
 vsup vsup 0 {vdd}
 rsup vsup vdd 0.1
 cdec vdd 0 10p
-* stand-in for the unit of current_sources: (kT/q) ln5 across a kit rhigh of 470 kohm, copied into
-* the nbias diode of current_sources (1 x 4 um); it follows temperature and the resistor corner
+* stand-in for the units of current_sources: (kT/q) ln5 across a kit rhigh of 470 kohm, a half unit
+* into the amplifier's branch and a whole one into vcm_ref; it follows temperature and the resistor corner
 bpt pt 0 v=8.617333e-5*(temper+273.15)*1.6094379
 vmr pt pr 0
 xrr pr 0 0 rhigh w=0.5u l=143u m=1 b=0
-fu 0 nbias vmr 1
-xmd nbias nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xvr vdd 0 nbias vcm vcm_ref
+fota 0 ibias_ota vmr 0.5
+fvcm 0 ibias_vcm vmr 1
+xvr vdd 0 ibias_vcm vcm vcm_ref
 * the loop is broken at the inn pin: y is the amplifier side, sum the network side
-xota vdd 0 vcm y out nbias int_ota
+xota vdd 0 vcm y out ibias_ota int_ota
 vinj y sum dc 0 ac 0
 iinj 0 sum dc 0 ac 0
 xsw vdd 0 sum out az int rst_int rst_win swap_ci hold int_switch

@@ -7,9 +7,9 @@ rsup vsupply vdd 10
 vchop chopsrc 0 0
 rchop chopsrc chop 1k
 
-xfe vdd 0 chop vp src0 src1 src2 src3 src4 src5 ipark nbias frontend
+xfe vdd 0 chop vp src0 src1 src2 src3 src4 src5 ipark ibias_ota ibias_vcm ibias_clk frontend
 
-* next stage: diode-connected core devices and nbias mirrors
+* next stage: diode-connected core devices
 xq0 src0 src0 0 0 npn13G2 Nx=1 selft=0
 xq1 src1 src1 0 0 npn13G2 Nx=1 selft=0
 xq2 src2 src2 0 0 npn13G2 Nx=1 selft=0
@@ -17,7 +17,10 @@ xq3 src3 src3 0 0 npn13G2 Nx=1 selft=0
 xq4 src4 src4 0 0 npn13G2 Nx=1 selft=0
 xq5 src5 src5 0 0 npn13G2 Nx=1 selft=0
 xqp ipark ipark 0 0 npn13G2 Nx=1 selft=0
-xmirror vdd nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=20 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* next stage of the bias branches
+xota_diode ibias_ota ibias_ota 0 0 sg13_lv_nmos w=0.5u l=4u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xvcm vdd 0 ibias_vcm vcm vcm_ref
+xclock_diode ibias_clk ibias_clk 0 0 sg13_lv_nmos w=0.5u l=4u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 .option method=gear reltol=1e-4
 

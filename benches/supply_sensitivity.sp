@@ -11,10 +11,12 @@ rchop chop_source chop 10k
 vmv mv_source 0 pwl(0 0 80u 0 80.01u {supply_level} 120u {supply_level} 120.01u 0 160u 0 160.01u {supply_level})
 rmv mv_source mv 10k
 rhigh vdd high 10k
-xfront vdd 0 chop vp src0 src1 src2 src3 src4 src5 vpark nbias frontend
+xfront vdd 0 chop vp src0 src1 src2 src3 src4 src5 vpark ibias_ota ibias_vcm ibias_clk frontend
 xcore vdd 0 src0 src1 src2 src3 src4 src5 high 0 0 0 0 0 0 mv vq vpark bipolar_core
-xbias_load nbias_load nbias 0 0 sg13_lv_nmos w=1u l=2u
-rbias_load vdd nbias_load 1meg
+* next stage of the bias branches
+xota_diode ibias_ota ibias_ota 0 0 sg13_lv_nmos w=0.5u l=4u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xvcm vdd 0 ibias_vcm vcm vcm_ref
+xclock_diode ibias_clk ibias_clk 0 0 sg13_lv_nmos w=0.5u l=4u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 .option method=gear reltol=1e-4
 .control

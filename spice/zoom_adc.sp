@@ -1,8 +1,8 @@
 * zoom adc: bipolar core, switched-capacitor integrator, comparator and sequencer
-.subckt zoom_adc vdd vss nbias src0 src1 src2 src3 src4 src5 vpark clk rst_n start chop n0 n1 n2 n3 n4 count0 count1 count2 count3 count4 count5 count6 done
+.subckt zoom_adc vdd vss ibias_ota ibias_vcm ibias_clk src0 src1 src2 src3 src4 src5 vpark clk rst_n start chop n0 n1 n2 n3 n4 count0 count1 count2 count3 count4 count5 count6 done
 
 * phases
-xclock vdd vss nbias clk strobe az int mv clk_s rst_win clock_phases
+xclock vdd vss ibias_clk clk strobe az int mv clk_s rst_win clock_phases
 
 * sequencer with its kit output buffers
 xsequencer vdd vss clk_s rst_n start bs chop dem0 dem1 dem2 dem3 dem4 dem5 sel1 sel2 sel3 sel4 sel5
@@ -19,8 +19,8 @@ xarray vdd vss sum vq vpark lv sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel1
 + sel30 sel31 cap_array
 
 * integrator and comparator
-xvcm vdd vss nbias vcm vcm_ref
-xota vdd vss vcm sum out nbias int_ota
+xvcm vdd vss ibias_vcm vcm vcm_ref
+xota vdd vss vcm sum out ibias_ota int_ota
 xswitch vdd vss sum out az int rst_int rst_win swap_ci hold int_switch
 xcomparator vdd vss out hold strobe bs comparator
 .ends

@@ -10,7 +10,7 @@ C {ipin.sym} -380 -660 0 0 {name=p3 lab=inp}
 C {ipin.sym} -380 -640 0 0 {name=p4 lab=inn}
 C {opin.sym} -360 -620 0 0 {name=p5 lab=out}
 C {ipin.sym} -380 -600 0 0 {name=p6 lab=chop}
-C {ipin.sym} -380 -580 0 0 {name=p7 lab=nbias}
+C {ipin.sym} -380 -580 0 0 {name=p7 lab=ibias}
 T {chopped two-stage miller ota: out rises when inp > inn} -380 -800 0 0 0.4 0.4 {}
 T {pair, cascodes and load sit between the choppers; only the second stage is outside} -380 -770 0 0 0.3 0.3 {}
 T {chop complement} -60 -680 0 0 0.2 0.2 {}
@@ -205,9 +205,9 @@ body=vss
 spiceprefix=X
 b=9
 m=1}
-T {650 kohm into the mirror gates: nbias follows vp through the nbias unit, and this} 1240 -130 0 0 0.2 0.2 {}
+T {650 kohm into the mirror gates: ibias follows vp through its unit, and this} 1240 -130 0 0 0.2 0.2 {}
 T {pole keeps that positive path out of the loop crossover} 1240 -110 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 -130 0 0 {name=l125 lab=nbias}
+C {lab_pin.sym} 1200 -130 0 0 {name=l125 lab=ibias}
 C {lab_pin.sym} 1200 -70 0 0 {name=l126 lab=nbf}
 C {devices/capa.sym} 1500 -240 0 0 {name=C2 m=1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 1500 -270 0 0 {name=l127 lab=x}
@@ -224,3 +224,9 @@ C {lab_pin.sym} 1800 -210 0 0 {name=l134 lab=vss}
 C {devices/capa.sym} 1900 -240 0 0 {name=C6 m=1 value=3f lvs_ignore=open}
 C {lab_pin.sym} 1900 -270 0 0 {name=l135 lab=g2}
 C {lab_pin.sym} 1900 -210 0 0 {name=l136 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 40 0 0 {name=MND l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {diode of the amplifier branch, 0.5 x 4 um at half a unit: w = 1 um per unit in the mirrors} 1260 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 10 0 1 {name=l140 lab=ibias}
+C {lab_pin.sym} 1180 40 0 0 {name=l141 lab=ibias}
+C {lab_pin.sym} 1220 70 0 1 {name=l142 lab=vss}
+C {lab_pin.sym} 1220 40 0 1 {name=l143 lab=vss}

@@ -6,7 +6,7 @@ S {}
 E {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {ipin.sym} -400 -580 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 -560 0 0 {name=p3 lab=nbias}
+C {ipin.sym} -400 -560 0 0 {name=p3 lab=ibias}
 C {ipin.sym} -400 -540 0 0 {name=p4 lab=clk}
 C {opin.sym} -300 -600 0 0 {name=p5 lab=strobe}
 C {opin.sym} -300 -580 0 0 {name=p6 lab=az}
@@ -15,7 +15,7 @@ C {opin.sym} -300 -540 0 0 {name=p8 lab=mv}
 C {opin.sym} -300 -520 0 0 {name=p9 lab=clk_s}
 C {opin.sym} -300 -500 0 0 {name=p10 lab=rst_win}
 T {a chain of current-starved inverters: odd stages time the events after the clk rise, even stages those after the fall} -400 -460 0 0 0.3 0.3 {}
-T {each stage ramps its node down at one nbias unit and snaps it to ground once the next stage has fired} -400 -430 0 0 0.3 0.3 {}
+T {each stage ramps its node down at one bias unit and snaps it to ground once the next stage has fired} -400 -430 0 0 0.3 0.3 {}
 
 T {clock buffer} -220 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -200 0 0 {name=MI1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -45,7 +45,7 @@ C {lab_pin.sym} -150 70 0 1 {name=lb18 lab=vss}
 
 T {stage sizes} 180 -360 0 0 0.3 0.3 {}
 T {0.15/0.5 pmos: the next stage trips at about mid-supply} 180 -330 0 0 0.2 0.2 {}
-T {0.15/1 switch; 1/4 source: one nbias unit, same l as the diode} 180 -310 0 0 0.2 0.2 {}
+T {0.15/1 switch; 1/4 source: one bias unit, same l as the diode} 180 -310 0 0 0.2 0.2 {}
 T {0.15/10 feedback: snaps the node to ground once the next stage fires, weak so that the transient stays well behaved at large steps} 180 -290 0 0 0.2 0.2 {}
 T {mim sizes set 0.75 us (1), 1 us (2, 6) and 0.38 us (others) at one unit} 180 -270 0 0 0.2 0.2 {}
 
@@ -62,7 +62,7 @@ C {lab_pin.sym} 220 -70 0 1 {name=l1g lab=s1}
 C {lab_pin.sym} 220 -100 0 1 {name=l1h lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1C l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 -30 0 1 {name=l1i lab=s1}
-C {lab_pin.sym} 180 0 0 0 {name=l1j lab=nbias}
+C {lab_pin.sym} 180 0 0 0 {name=l1j lab=ibias}
 C {lab_pin.sym} 220 30 0 1 {name=l1k lab=vss}
 C {lab_pin.sym} 220 0 0 1 {name=l1l lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1F l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 420 -70 0 1 {name=l2g lab=s2}
 C {lab_pin.sym} 420 -100 0 1 {name=l2h lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2C l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 -30 0 1 {name=l2i lab=s2}
-C {lab_pin.sym} 380 0 0 0 {name=l2j lab=nbias}
+C {lab_pin.sym} 380 0 0 0 {name=l2j lab=ibias}
 C {lab_pin.sym} 420 30 0 1 {name=l2k lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l2l lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M2F l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 620 -70 0 1 {name=l3g lab=s3}
 C {lab_pin.sym} 620 -100 0 1 {name=l3h lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3C l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 -30 0 1 {name=l3i lab=s3}
-C {lab_pin.sym} 580 0 0 0 {name=l3j lab=nbias}
+C {lab_pin.sym} 580 0 0 0 {name=l3j lab=ibias}
 C {lab_pin.sym} 620 30 0 1 {name=l3k lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=l3l lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=M3F l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 820 -70 0 1 {name=l4g lab=s4}
 C {lab_pin.sym} 820 -100 0 1 {name=l4h lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M4C l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 -30 0 1 {name=l4i lab=s4}
-C {lab_pin.sym} 780 0 0 0 {name=l4j lab=nbias}
+C {lab_pin.sym} 780 0 0 0 {name=l4j lab=ibias}
 C {lab_pin.sym} 820 30 0 1 {name=l4k lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l4l lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M4F l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 1020 -70 0 1 {name=l5g lab=s5}
 C {lab_pin.sym} 1020 -100 0 1 {name=l5h lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M5C l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 -30 0 1 {name=l5i lab=s5}
-C {lab_pin.sym} 980 0 0 0 {name=l5j lab=nbias}
+C {lab_pin.sym} 980 0 0 0 {name=l5j lab=ibias}
 C {lab_pin.sym} 1020 30 0 1 {name=l5k lab=vss}
 C {lab_pin.sym} 1020 0 0 1 {name=l5l lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=M5F l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -202,7 +202,7 @@ C {lab_pin.sym} 1220 -70 0 1 {name=l6g lab=s6}
 C {lab_pin.sym} 1220 -100 0 1 {name=l6h lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M6C l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 -30 0 1 {name=l6i lab=s6}
-C {lab_pin.sym} 1180 0 0 0 {name=l6j lab=nbias}
+C {lab_pin.sym} 1180 0 0 0 {name=l6j lab=ibias}
 C {lab_pin.sym} 1220 30 0 1 {name=l6k lab=vss}
 C {lab_pin.sym} 1220 0 0 1 {name=l6l lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=M6F l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -230,7 +230,7 @@ C {lab_pin.sym} 1420 -70 0 1 {name=l7g lab=s7}
 C {lab_pin.sym} 1420 -100 0 1 {name=l7h lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=M7C l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 -30 0 1 {name=l7i lab=s7}
-C {lab_pin.sym} 1380 0 0 0 {name=l7j lab=nbias}
+C {lab_pin.sym} 1380 0 0 0 {name=l7j lab=ibias}
 C {lab_pin.sym} 1420 30 0 1 {name=l7k lab=vss}
 C {lab_pin.sym} 1420 0 0 1 {name=l7l lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M7F l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -281,7 +281,7 @@ C {lab_pin.sym} 1820 -70 0 1 {name=l9g lab=s9}
 C {lab_pin.sym} 1820 -100 0 1 {name=l9h lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=M9C l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1820 -30 0 1 {name=l9i lab=s9}
-C {lab_pin.sym} 1780 0 0 0 {name=l9j lab=nbias}
+C {lab_pin.sym} 1780 0 0 0 {name=l9j lab=ibias}
 C {lab_pin.sym} 1820 30 0 1 {name=l9k lab=vss}
 C {lab_pin.sym} 1820 0 0 1 {name=l9l lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 0 0 0 {name=M9F l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -422,3 +422,9 @@ C {lab_pin.sym} -80 870 0 1 {name=ls13 lab=strobe}
 C {lab_pin.sym} -120 900 0 0 {name=ls14 lab=rst_win}
 C {lab_pin.sym} -80 930 0 1 {name=ls15 lab=vss}
 C {lab_pin.sym} -80 900 0 1 {name=ls16 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MND l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {diode of the clock branch, half a unit: the stage kicks stay on this line and never reach the loop or the integrator} 2060 220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 170 0 1 {name=l900 lab=ibias}
+C {lab_pin.sym} 1980 200 0 0 {name=l901 lab=ibias}
+C {lab_pin.sym} 2020 230 0 1 {name=l902 lab=vss}
+C {lab_pin.sym} 2020 200 0 1 {name=l903 lab=vss}

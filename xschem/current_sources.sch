@@ -16,8 +16,11 @@ C {iopin.sym} -360 -240 0 0 {name=p9 lab=src3}
 C {iopin.sym} -360 -220 0 0 {name=p10 lab=src4}
 C {iopin.sym} -360 -200 0 0 {name=p11 lab=src5}
 C {iopin.sym} -360 -180 0 0 {name=p12 lab=ipark}
-C {opin.sym} -360 -160 0 0 {name=p13 lab=nbias}
-T {14 matched units, 4 x 4 um: near weak inversion for loop gain, 64 ff each on vp} 0 -320 0 0 0.3 0.3 {}
+C {iopin.sym} -360 -160 0 0 {name=p13 lab=ibias_amp}
+C {iopin.sym} -360 -140 0 0 {name=p14 lab=ibias_ota}
+C {iopin.sym} -360 -120 0 0 {name=p15 lab=ibias_vcm}
+C {iopin.sym} -360 -100 0 0 {name=p16 lab=ibias_clk}
+T {13 matched units, 4 x 4 um: near weak inversion for loop gain, 64 ff each on vp} 0 -320 0 0 0.3 0.3 {}
 T {vsd down to 0.25 v at 1.08 v and -40 c still saturates them} 0 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MU0 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=vdd}
@@ -84,32 +87,29 @@ C {lab_pin.sym} 1460 -230 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 1420 -200 0 0 {name=l50 lab=vp}
 C {lab_pin.sym} 1460 -170 0 1 {name=l51 lab=ipark}
 C {lab_pin.sym} 1460 -200 0 1 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -200 0 0 {name=MNB l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {bias leaves as currents, one branch per consumer group, each into a diode of its own:} 1540 -320 0 0 0.2 0.2 {}
+T {no clocked block shares a gate line with the loop or the integrator} 1540 -300 0 0 0.2 0.2 {}
+T {half units, 2 x 4 um, keep the gate load on vp near 15.5 units} 1540 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -200 0 0 {name=MBA l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 -230 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 1540 -200 0 0 {name=l54 lab=vp}
-C {lab_pin.sym} 1580 -170 0 1 {name=l55 lab=nbl}
+C {lab_pin.sym} 1580 -170 0 1 {name=l55 lab=ibias_amp}
 C {lab_pin.sym} 1580 -200 0 1 {name=l56 lab=vdd}
-C {sg13g2_pr/rhigh.sym} 1580 -80 0 0 {name=R1
-w=0.5e-6
-l=15e-6
-model=rhigh
-body=vss
-spiceprefix=X
-b=9
-m=1}
-T {500 kohm: 45 mv at one unit, but caps this branch near 1.5 ua when vp is pulled low,} 1620 -120 0 0 0.2 0.2 {}
-T {so mirrors of nbias can never outrun the amplifier output} 1620 -100 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1580 -110 0 0 {name=l57 lab=nbl}
-C {lab_pin.sym} 1580 -50 0 0 {name=l58 lab=nbias}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 40 0 0 {name=MND l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {nbias diode, 1 x 4 um; mirror with l = 4 um, w = 1 um per unit} 1620 60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1580 10 0 1 {name=l59 lab=nbias}
-C {lab_pin.sym} 1540 40 0 0 {name=l60 lab=nbias}
-C {lab_pin.sym} 1580 70 0 1 {name=l61 lab=vss}
-C {lab_pin.sym} 1580 40 0 1 {name=l62 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -200 0 0 {name=MBO l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1700 -230 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 1660 -200 0 0 {name=l58 lab=vp}
+C {lab_pin.sym} 1700 -170 0 1 {name=l59 lab=ibias_ota}
+C {lab_pin.sym} 1700 -200 0 1 {name=l60 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=MBV l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1820 -230 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 1780 -200 0 0 {name=l62 lab=vp}
+C {lab_pin.sym} 1820 -170 0 1 {name=l63 lab=ibias_vcm}
+C {lab_pin.sym} 1820 -200 0 1 {name=l64 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 -200 0 0 {name=MBC l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1940 -230 0 1 {name=l67 lab=vdd}
+C {lab_pin.sym} 1900 -200 0 0 {name=l68 lab=vp}
+C {lab_pin.sym} 1940 -170 0 1 {name=l69 lab=ibias_clk}
+C {lab_pin.sym} 1940 -200 0 1 {name=l70 lab=vdd}
 C {devices/capa.sym} 0 0 0 0 {name=C1 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 0 -30 0 0 {name=l63 lab=vp}
-C {lab_pin.sym} 0 30 0 0 {name=l64 lab=vss}
-C {devices/capa.sym} 120 0 0 0 {name=C2 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 120 -30 0 0 {name=l65 lab=nbias}
-C {lab_pin.sym} 120 30 0 0 {name=l66 lab=vss}
+C {lab_pin.sym} 0 -30 0 0 {name=l71 lab=vp}
+C {lab_pin.sym} 0 30 0 0 {name=l72 lab=vss}

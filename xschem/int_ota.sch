@@ -9,14 +9,14 @@ C {ipin.sym} -600 -880 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -860 0 0 {name=p3 lab=inp}
 C {ipin.sym} -600 -840 0 0 {name=p4 lab=inn}
 C {opin.sym} -600 -820 0 0 {name=p5 lab=out}
-C {ipin.sym} -600 -800 0 0 {name=p6 lab=nbias}
+C {ipin.sym} -600 -800 0 0 {name=p6 lab=ibias}
 T {folded cascode, nmos input with nmos cascodes, regulated nmos cascodes at the bottom: one stage, so the load caps compensate it} -600 -1060 0 0 0.3 0.3 {}
 T {about 1.3 ua at 27 c (14.5 units); gain 83 to 92 db over the corners within +-0.1 v of vcm} -600 -1030 0 0 0.3 0.3 {}
 T {lv nmos has gm/gds near 30 here, so both nmos paths are cascoded or regulated; the pmos side runs 0.25 v per device at 125 c} -600 -1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MT l=4u w=1u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {tail 6 units; the vcasn diode returns 1, so the pair gets 4 units} 40 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 170 0 1 {name=l1 lab=tail}
-C {lab_pin.sym} -20 200 0 0 {name=l2 lab=nbias}
+C {lab_pin.sym} -20 200 0 0 {name=l2 lab=nbf}
 C {lab_pin.sym} 20 230 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M1A l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 620 -200 0 1 {name=l28 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MN1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {one unit for pb} 1040 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 170 0 1 {name=l29 lab=pb}
-C {lab_pin.sym} 980 200 0 0 {name=l30 lab=nbias}
+C {lab_pin.sym} 980 200 0 0 {name=l30 lab=nbf}
 C {lab_pin.sym} 1020 230 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1020 200 0 1 {name=l32 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -600 0 0 {name=MPD l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 1020 -600 0 1 {name=l36 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MN2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {one unit for vcp} 1440 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 170 0 1 {name=l37 lab=vcp}
-C {lab_pin.sym} 1380 200 0 0 {name=l38 lab=nbias}
+C {lab_pin.sym} 1380 200 0 0 {name=l38 lab=nbf}
 C {lab_pin.sym} 1420 230 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1420 200 0 1 {name=l40 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -600 0 0 {name=MC0 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -203,3 +203,28 @@ C {lab_pin.sym} 1800 -70 0 0 {name=l130 lab=vss}
 C {devices/capa.sym} 1950 -100 0 0 {name=C14 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 1950 -130 0 0 {name=l131 lab=db}
 C {lab_pin.sym} 1950 -70 0 0 {name=l132 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MND l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {diode of the integrator branch, 0.5 x 4 um at half a unit: w = 1 um per unit in the mirrors} 1860 220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 170 0 1 {name=l300 lab=ibias}
+C {lab_pin.sym} 1780 200 0 0 {name=l301 lab=ibias}
+C {lab_pin.sym} 1820 230 0 1 {name=l302 lab=vss}
+C {lab_pin.sym} 1820 200 0 1 {name=l303 lab=vss}
+C {sg13g2_pr/rhigh.sym} 1800 400 0 0 {name=RF
+w=0.5e-6
+l=20e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=9
+m=1}
+T {650 kohm and 100 ff: about 1 us, so nothing on the supply or vp reaches the integrator bias within a cycle} 1840 370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1800 370 0 0 {name=l310 lab=ibias}
+C {lab_pin.sym} 1800 430 0 0 {name=l311 lab=nbf}
+C {sg13g2_pr/cap_cmim.sym} 2000 400 0 0 {name=CF
+model=cap_cmim
+w=8e-6
+l=8e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2000 370 0 0 {name=l312 lab=nbf}
+C {lab_pin.sym} 2000 430 0 0 {name=l313 lab=vss}

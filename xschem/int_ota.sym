@@ -16,7 +16,7 @@ B 5 -102.5 -42.5 -97.5 -37.5 {name=vss dir=in}
 B 5 -102.5 -2.5 -97.5 2.5 {name=inp dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=inn dir=in}
 B 5 97.5 -2.5 102.5 2.5 {name=out dir=out}
-B 5 -102.5 57.5 -97.5 62.5 {name=nbias dir=in}
+B 5 -102.5 57.5 -97.5 62.5 {name=ibias dir=in}
 L 4 -100 -60 -80 -60 {}
 L 4 -100 -40 -80 -40 {}
 L 4 -100 0 -80 0 {}
@@ -28,6 +28,6 @@ T {vss} -75 -46 0 0 0.2 0.2 {}
 T {inp} -75 -6 0 0 0.2 0.2 {}
 T {inn} -75 14 0 0 0.2 0.2 {}
 T {out} 50 -6 0 0 0.2 0.2 {}
-T {nbias} -75 54 0 0 0.2 0.2 {}
+T {ibias} -75 54 0 0 0.2 0.2 {}
 T {@symname} -50 -100 0 0 0.3 0.3 {}
 T {@name} -50 85 0 0 0.3 0.3 {}

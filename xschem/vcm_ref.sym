@@ -13,7 +13,7 @@ L 4 -80 -60 -80 60 {}
 L 4 80 -60 80 60 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=vdd dir=in}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=vss dir=in}
-B 5 -102.5 17.5 -97.5 22.5 {name=nbias dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=ibias dir=in}
 B 5 97.5 -2.5 102.5 2.5 {name=vcm dir=out}
 L 4 -100 -40 -80 -40 {}
 L 4 -100 -20 -80 -20 {}
@@ -21,7 +21,7 @@ L 4 -100 20 -80 20 {}
 L 4 80 0 100 0 {}
 T {vdd} -75 -46 0 0 0.2 0.2 {}
 T {vss} -75 -26 0 0 0.2 0.2 {}
-T {nbias} -75 14 0 0 0.2 0.2 {}
+T {ibias} -75 14 0 0 0.2 0.2 {}
 T {vcm} 50 -6 0 0 0.2 0.2 {}
 T {@symname} -50 -80 0 0 0.3 0.3 {}
 T {@name} -50 65 0 0 0.3 0.3 {}
