@@ -190,11 +190,11 @@ C {lab_pin.sym} 1200 -390 0 0 {name=l121 lab=x}
 C {lab_pin.sym} 1200 -330 0 0 {name=l122 lab=m}
 C {sg13g2_pr/cap_cmim.sym} 1200 -240 0 0 {name=C1
 model=cap_cmim
-w=26e-6
-l=26e-6
+w=30e-6
+l=30e-6
 m=1
 spiceprefix=X}
-T {miller 1 pf, bottom plate on out} 1240 -240 0 0 0.2 0.2 {}
+T {miller 1.35 pf, bottom plate on out: the bias branches of their own left less of the bias path in the loop, so the crossover came down for 55 degrees at ff_hot} 1240 -240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 -270 0 0 {name=l123 lab=m}
 C {lab_pin.sym} 1200 -210 0 0 {name=l124 lab=out}
 C {sg13g2_pr/rhigh.sym} 1200 -100 0 0 {name=R2
@@ -205,9 +205,9 @@ body=vss
 spiceprefix=X
 b=9
 m=1}
-T {650 kohm into the mirror gates: ibias follows vp through its unit, and this} 1240 -130 0 0 0.2 0.2 {}
+T {650 kohm into the mirror gates: nbd follows vp through its unit, and this} 1240 -130 0 0 0.2 0.2 {}
 T {pole keeps that positive path out of the loop crossover} 1240 -110 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 -130 0 0 {name=l125 lab=ibias}
+C {lab_pin.sym} 1200 -130 0 0 {name=l125 lab=nbd}
 C {lab_pin.sym} 1200 -70 0 0 {name=l126 lab=nbf}
 C {devices/capa.sym} 1500 -240 0 0 {name=C2 m=1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 1500 -270 0 0 {name=l127 lab=x}
@@ -226,7 +226,19 @@ C {lab_pin.sym} 1900 -270 0 0 {name=l135 lab=g2}
 C {lab_pin.sym} 1900 -210 0 0 {name=l136 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 40 0 0 {name=MND l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {diode of the amplifier branch, 0.5 x 4 um at half a unit: w = 1 um per unit in the mirrors} 1260 60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 10 0 1 {name=l140 lab=ibias}
-C {lab_pin.sym} 1180 40 0 0 {name=l141 lab=ibias}
+C {lab_pin.sym} 1220 10 0 1 {name=l140 lab=nbd}
+C {lab_pin.sym} 1180 40 0 0 {name=l141 lab=nbd}
 C {lab_pin.sym} 1220 70 0 1 {name=l142 lab=vss}
 C {lab_pin.sym} 1220 40 0 1 {name=l143 lab=vss}
+C {sg13g2_pr/rhigh.sym} 1000 40 0 0 {name=RL
+w=0.5e-6
+l=15e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=9
+m=1}
+T {500 kohm in series with the diode: 45 mv at half a unit, but it caps the branch near 1.5 ua while} 760 100 0 0 0.2 0.2 {}
+T {vp is pulled low, so the second-stage sink can never outrun the output pull-up and latch the loop high} 760 120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 10 0 0 {name=l144 lab=ibias}
+C {lab_pin.sym} 1000 70 0 0 {name=l145 lab=nbd}
