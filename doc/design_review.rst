@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading it against the specification and working concrete cases by hand. A second reading of the plan added cases S1 to S6. The table keeps each fault that held, the fix that the design carries, and the run that covers it. A covering run that does not exist yet is named as not built.
+The plan was reviewed before any circuit was drawn, by reading it against the specification and working concrete cases by hand. A second reading of the plan added cases S1 to S6, and a review of the first whole-channel cut, run at tt with the integrator, clock and bias nodes saved, added cases V1 to V4 and W1 to W3. The table keeps each fault that held, the fix that the design carries, and the run that covers it. A covering run that does not exist yet is named as not built.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,38 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
      - degrades conversion accuracy (up to 0.03 of X)
      - swap_ci is a level that gives the orientation of Ci. It changes once with inv and holds for the 32 inverted cycles.
      - Icarus sequencer test; conversion at tt.
+   * - V1
+     - The starved stages of clock_phases kicked the nbias line that vcm_ref and int_ota shared, so vcm rose 3.8 mV after each clock fall and az ended 1.0 us later with the summing node 1.5 to 2 mV from its value at strobe. That difference reached the output about 17-fold, the first cycle after each Ci reset landed about 1.5 units of X low, and n read 13 for X = 14.13 at tt.
+     - blocks coarse_code and conversion_typical
+     - Bias leaves the loop as currents, one branch into a diode of its own for the amplifier, int_ota, vcm_ref and clock_phases. az ends first at the clock fall and strobe comes first at the clock rise, straight from the clock buffer.
+     - coarse at every corner (coarse_code and the charge rows of each cycle); clock_order at every corner.
+   * - V2
+     - Both plates of Ci floated in az, each opening of their switches dropped them 35 to 40 mV in common mode, and plate a rejoined the summing node through its parasitic, so the first cycle after a reset differed from the later ones.
+     - blocks coarse_code
+     - The summing-side plate of Ci stays on the summing node and leaves it only at the swap of the conversion. Only the output-side plate switches.
+     - integrator_step at every corner (switch charge rows); coarse at every corner (charge rows).
+   * - V3
+     - After a supply disturbance the bias loop stayed off at tt, because the start-up detector kept its charge on its MIM capacitor when the loop current stopped.
+     - blocks the sensor after a brown-out
+     - The start-up circuit compares one unit of loop current with a sink that needs no loop, so zero current always reads as off. The startup bench dips the supply to 0.3 V, browns it out to 0.7 V and ramps it slowly from zero, and the first circuit stays off after the brown-out on that bench.
+     - startup at every corner (loop_restart and startup_error rows).
+   * - V4
+     - The whole channel took 1,280 timepoints a clock period, about 100 for each of twelve switching events, so a conversion took 48 minutes at tt.
+     - risk to CI time
+     - clock_phases switches at ten instants a period instead of twelve, with ramps that stop short of the rail, and int_switch switches three gates an edge instead of four.
+     - coarse at every corner (simulation_cost row).
+   * - W1
+     - The charge that the output-side plate's switch leaves on the floating plate lands on Ci, 1.7 mV at the output with the first cut's switches, and no inversion cancels it within a coarse step.
+     - can block coarse_code at the hot corners
+     - The output-side switch is an NMOS with a half-size dummy that closes one inverter after it opens, and the az and hold switches have the same. A Ci reset keeps the plate on the output through az. No PMOS touches a plate, because its drain puts 13 pA into the plate at ff_hot.
+     - integrator_step at every corner (switch charge rows); coarse at every corner (charge rows).
+   * - W2
+     - A leak into vq in the I state costs 0.028 of X per nA at ff_hot, and the lv ground switch is off exactly then, so the 1 nA budget holds only in the 5I state.
+     - degrades the accuracy margin
+     - Below 0.2 nA in the I state at ff_hot, with the model carrying what remains.
+     - Not built: the leakage bench by state comes with the corners.
+   * - W3
+     - 600 timepoints a period still give 22.5 minutes a conversion, and CI runs five transistor conversions.
+     - risk to the CI limit
+     - At most 500 timepoints a period, with the conversions run concurrently.
+     - coarse at every corner (simulation_cost row).

@@ -47,3 +47,33 @@ Bias amplifier settling at ss_cold
 ----------------------------------
 
 The loop forces V(a) - V(b) to plus or minus the offset in each chop phase, so the loop current itself steps by about 2 Vos/(VT ln 5), about 8% at -40 C for a 2.6 mV offset. The second-stage sink follows that step through nbias and leaves a tail of about 2.5 us. chop_settle misses at ss_cold (125.9 uV worst of 20 samples, 6 above 50 uV). Compensation, zero resistor, nbias filter and load size trade phase margin against settling without meeting both. This row stays open. The next attempt is a slow bias for the second-stage sink alone, or a larger input pair with a capacitor on b.
+
+Start-up circuit held its state on a capacitor
+----------------------------------------------
+
+The first start-up circuit charged a MIM capacitor on its detector node from a copy of the loop current, and a leak path discharged it only while the pull-down was on. After a supply disturbance the loop current stopped, but the detector kept its charge, so nothing pulled vp down when the supply returned. On the startup bench with supply disturbances, the first circuit stayed off at tt after the brown-out to 0.7 V (the detector held 1.1 V and vp sat at the supply), and at ss_cold the transient stopped after the dip. The new circuit compares one unit of loop current with a sink of four thick-oxide devices in series whose gates sit on the supply, so zero loop current always reads as off. Its 37 fF capacitor only slows the detector and is emptied by the sink within 5 us. The pull-down is a 1 x 0.5 um thick-oxide device, because after a brown-out the amplifier's output stage holds vp near the supply with no bias, and the first pull-downs of 0.3 x 10 um and 0.3 x 1 um left vp at 1.19 V and 1.13 V.
+
+Loop latched at ten times its current on a slow ramp
+-----------------------------------------------------
+
+With the bias branches moved into the consumers, the startup bench's 100 us ramp from zero left the loop at ss_cold at about ten times its working current (vr = 321 mV, vp = 0.18 V). The bias amplifier's second-stage sink mirrors its branch current, which grows without limit as vp falls, and it outpulled the output pull-up, so vp stayed low. The single bias branch of the first cut had a 500 kOhm resistor in series with its diode for this reason, and it was lost when the diodes moved. The amplifier's branch now has the same resistor in series with its own diode (RL), which caps the branch near 1.5 uA, and the loop restarts after the slow ramp at every corner.
+
+Loop phase margin at ff_hot after the bias branches
+---------------------------------------------------
+
+With a bias branch of its own for the amplifier, the loop phase margin fell from 67.7 to 58.9 degrees at tt and from 61.3 to 51.9 degrees at ff_hot, below the 55 degree limit. The loop gain below 300 kHz was unchanged, but the phase at 3 MHz was 16 degrees lower. The cause is the path from vp through the amplifier's branch unit to its second-stage sink, which the first cut filtered with the gate load of every consumer on its shared nbias line. A capacitor on the new diode node or on the filtered gate line moved the margin by only a few degrees either way. The Miller capacitor is now 30 x 30 um (1.35 pF), which gives 71.6, 79.6, 74.5 and 63.2 degrees at tt, ss_cold, ss_hot and ff_hot. The lower crossover slows the chop settling, which was already open at ss_cold (amp_settling in the pending list).
+
+Core device stopped the solver at ss_cold
+-----------------------------------------
+
+With the stronger pull-down of the new start-up circuit, loop_ac and startup stopped at ss_cold with "timestep too small" in the npn13G2 of the bias core, 12.9 us into the ramp. At that instant the loop carried about 3 nA, the core device sat at 0.64 V and -40 C, and the start-up circuit was just pulling vp down. The diffusion and junction charges of the device at these currents are a few aC, far below ngspice's default charge tolerance of 10 fC, so the truncation-error control ignored them and took steps across the pull-down edge that the device's Newton iteration could not follow. The same deck passed with chgtol = 1e-17, with trtol = 1, or with a 1 ns step limit, and failed with maxord = 2, abstol = 1e-14, xmu = 0.4 or trapezoidal integration. The bias-loop benches now set chgtol = 1e-17, which scales the charge tolerance to the core devices.
+
+Clock chain cost and snap-back timing
+-------------------------------------
+
+The reworked clock_phases was first tried with cells whose own output snaps their ramp node to the rail, which cost the fewest timepoints. With the whole channel's step control such a cell fired about 0.1 us early (0.315 us against 0.420 us with 1 ns steps), and in the full chain a cell fired in the same step as the one before it. Weaker snaps cost more timepoints than none. The cells now have no snap of their own, and each ramp is cut off by the next event, except cell 3 after the clock fall, because cells 4 and 5 follow it at once and the cut-off let the solver flip the whole chain in one step. At ss_cold the transient stopped with "timestep too small" on vdd until the floating internal nodes got their 1 fF wire loads. The clock_order bench now takes 895 timepoints a period at tt with trtol = 1, against 1,001 for the first design in the same bench. A switching instant costs 50 to 80 timepoints at these settings whatever its edge rate, so ten instants a period leave the block far above its share of the 500-timepoint aim (simulation_cost in the pending list).
+
+Output-side switch of Ci
+------------------------
+
+The plan's transmission gate on the output-side plate did not hold its charge. At ff_hot an off lv PMOS drain puts 13 pA into its node through its junction to the n-well, whatever its gate voltage and length, while an off NMOS drain takes only 0.14 pA out, so no size of the pair balances. Each plate also spends half of the conversion on the summing node, where that PMOS leak moved the first cycle after a reset by -1.47 mV at ff_hot. Tying the PMOS well to out removed the constant leak but left one proportional to the stored value. A gate with both half-size dummies gave -0.3 to -0.7 mV, a gate that opened its PMOS first +0.37 mV, and a slow gate drive +1.7 mV, since the switch then injects less and the dummy over-compensates. The switch is now an NMOS of 0.26 um with a 0.15 um dummy that closes one inverter later, tuned over the corners. It conducts at ss_cold up to 0.55 V, beyond the range where int_ota keeps its gain. The integrator_step bench at first stopped with "timestep too small" on vdd at strobe edges with 0.1 Ohm and 10 pF on its supply, and runs with 1 Ohm and 100 pF.

@@ -9,9 +9,9 @@ This revision is the first cut of the whole channel on transistors. Corners, mis
 ```
             +-----------+  vp  +------------------+  src0..5  +--------------+  vq
   startup ->| bias_amp  |----->| current_sources  |---------->| bipolar_core |------+-----------+
-            | (chopped) |      |  14 unit PMOS    |  ipark    | Q, dump,     |      |           |
+            | (chopped) |      | 17 PMOS units    |  ipark    | Q, dump,     |      |           |
             +-----------+      +------------------+---------->| park diode   |--vpark      lv_switch
-               ^ a, b               | ia, ib5, nbias          +--------------+      |           | lv
+               ^ a, b               | ia, ib5, ibias_*        +--------------+      |           | lv
                +---- bias_core <----+                               ^ dem, inv, mv  v           v
                     (rhigh R, 2 x npn13G2, 1:5)                     |        cap_array: 32 x 55 fF
                                                                     |        unit 0 on lv, 1..31 on vq or vpark
@@ -51,11 +51,13 @@ The Icarus test of the sequencer alone (make test-rtl) feeds X = 14.126, 8.95, 8
 
 ## Operation
 
-The bias loop forces I R = VBE(5I) - VBE(I) across an rhigh resistor of 470 kOhm, so the unit current is PTAT and about 90 nA at 27 C. The bias amplifier is a two-stage Miller amplifier with an NMOS input pair. Its input chopper of transmission gates and its output chopper, which swaps the diode-connected side of the mirror load, enclose both the pair and the load, so the offset of both is modulated and averages out over the two chop phases. The chopper changes phase once every clock period.
+The bias loop forces I R = VBE(5I) - VBE(I) across an rhigh resistor of 470 kOhm, so the unit current is PTAT and about 90 nA at 27 C. The bias amplifier is a two-stage Miller amplifier with an NMOS input pair. Its input chopper of transmission gates and its output chopper, which swaps the diode-connected side of the mirror load, enclose both the pair and the load, so the offset of both is modulated and averages out over the two chop phases. The chopper changes phase once every clock period. Bias leaves the loop as currents, one unit or half unit for each consumer group into a diode of its own: the amplifier (through a 500 kOhm resistor that caps the branch while vp is pulled low), int_ota, vcm_ref and clock_phases. No clocked block shares a gate line with the loop or the integrator.
+
+The start-up circuit compares one unit of loop current with a sink of four thick-oxide devices whose gates sit on the supply, so zero loop current always reads as off, and then pulls vp down. It holds no state that only a running loop can clear, so it restarts the loop after a dip, a brown-out or a slow ramp of the supply as well as at power-up.
 
 The bipolar core takes dVBE from a single device Q. In one phase one unit source feeds Q and five feed a dump device, and in the other phase the five feed Q. The single source rotates over the six (DEM), one step per cycle. A park diode at I holds vpark, the node on which unselected capacitor units wait.
 
-The integrator is single-ended with correlated double sampling. In az the amplifier is in unity gain and Ci floats; in int, Ci closes the loop and the left plates move, so each unit moves C (V_int - V_az) onto Ci without the amplifier offset. In a normal cycle with k units selected the output moves by (C/Ci)(VBE - k dVBE). The comparator compares the output with its value held at the end of az (hold). It is a double-tail latch with an integrating preamplifier, sampling capacitors on both inputs and an SR latch that keeps bs until the next strobe.
+The integrator is single-ended with correlated double sampling. The summing-side plate of Ci stays on the summing node, and only the output-side plate switches. In az the amplifier is in unity gain and the output-side plate floats. In int it returns to the output and Ci closes the loop, and the left plates of the units move, so each unit moves C (V_int - V_az) onto Ci without the amplifier offset. In a normal cycle with k units selected the output moves by (C/Ci)(VBE - k dVBE). A Ci reset keeps the output-side plate on the output through az, when the output equals the summing node, so Ci enters int empty. swap_ci exchanges the roles of the two plates once per conversion, break-before-make. The comparator compares the output with its value held at the end of az (hold). It is a double-tail latch with an integrating preamplifier, sampling capacitors on both inputs and an SR latch that keeps bs until the next strobe.
 
 The coarse search tries k = 16, 8, 4, 2 and 1 on top of the code found so far. Each step resets Ci and integrates two cycles, one in each chop phase. The fine conversion runs 64 cycles with k = n + (bs XOR inv). The last 32 cycles run inverted (inv = 1) with Ci reversed (swap_ci), which cancels constant charge errors. count is the sum of (bs XOR inv), and X = n + count/64. A fine run that ends with count at 0, 1, 63 or 64 is repeated once with n moved by one, and the result with the less extreme count is kept.
 
@@ -63,15 +65,17 @@ The coarse search tries k = 16, 8, 4, 2 and 1 on top of the code found so far. E
 
 | event | after clk rise (tt) | after clk fall (tt) |
 |---|---|---|
-| strobe | rises with clk, falls with rst_win | |
-| int falls, az rises | 0.75 us, 1.13 us | |
-| mv falls | 1.51 us | |
-| clk_s rises (sequencer edge) | 1.88 us | |
-| rst_win rises, strobe falls | 2.26 us | rst_win falls with clk |
-| az falls, int rises | | 1.0 us, 1.38 us |
-| mv rises | | 2.38 us |
+| strobe rises | 0.00 us | |
+| int falls, then az rises | 0.52 us, 0.82 us | |
+| mv falls | 1.06 us | |
+| clk_s rises (sequencer edge) | 1.35 us | |
+| rst_win rises, strobe falls | 1.66 us | |
+| az falls | | 0.00 us |
+| int rises | | 0.49 us |
+| rst_win falls | | 0.69 us |
+| mv rises, clk_s falls | | 1.49 us |
 
-Each event is derived from the one before it, so the order holds at every corner (clock_order bench). Sequencer outputs change at clk_s while Ci floats. Ci is reset only while rst_int and rst_win are both high.
+Strobe and the end of az come straight from the clock buffer, so nothing in the block switches for more than 6 us before either. The other events come from a chain of five current-starved delay cells, each derived from the one before it, so the order holds at every corner (clock_order bench: order_ok, and at least 0.1 us between events). Sequencer outputs change at clk_s while the output-side plate of Ci floats. Ci is reset while rst_int and rst_win are both high, and rst_win ends only after int has risen.
 
 ### Sequencer
 
@@ -97,36 +101,35 @@ During reset every output holds a fixed value. In ngspice the sequencer runs thr
 
 | leaf | ports | current at tt |
 |---|---|---|
-| startup | vdd vss vp | none after start |
-| bias_amp | vdd vss inp inn out chop nbias | 2.7 uA |
+| startup | vdd vss vp | 28 nA, its sink |
+| bias_amp | vdd vss inp inn out chop ibias | 2.7 uA |
 | bias_core | a b vss | from the sources |
-| current_sources | vdd vss vp ia ib5 src0..src5 ipark nbias | 14 units of 90 nA |
+| current_sources | vdd vss vp ia ib5 src0..src5 ipark ibias_amp ibias_ota ibias_vcm ibias_clk | 14 units and 3 half units of 90 nA |
 | bipolar_core | vdd vss src0..src5 dem0..dem5 inv mv vq vpark | from the sources |
 | lv_switch | vdd vss vq mv inv lv | dynamic |
 | cap_array | vdd vss sum vq vpark lv sel1..sel31 | dynamic |
-| int_ota | vdd vss inp inn out nbias | 1.31 uA |
+| int_ota | vdd vss inp inn out ibias | 1.31 uA |
 | int_switch | vdd vss sum out az int rst_int rst_win swap_ci hold | dynamic |
 | comparator | vdd vss inp inn strobe bs | dynamic |
-| clock_phases | vdd vss nbias clk strobe az int mv clk_s rst_win | 0.12 uA |
-| vcm_ref | vdd vss nbias vcm | 0.24 uA |
+| clock_phases | vdd vss ibias clk strobe az int mv clk_s rst_win | 0.23 uA |
+| vcm_ref | vdd vss ibias vcm | 90 nA, one unit |
 
-Each leaf is an xschem schematic (xschem/) with a symbol. The Makefile netlists each leaf twice into build/: build/sim with the estimated wire loads (capacitors marked lvs_ignore) and build/lvs without them. The levels above are hand-written SPICE in spice/ (frontend, zoom_adc, bitzoom, and sequencer_io around the co-simulated sequencer).
+The bias branches are half units (2 x 4 um) into diodes of 0.5 x 4 um for the amplifier, int_ota and clock_phases, and one whole unit straight into the diode stack of vcm_ref. Each leaf is an xschem schematic (xschem/) with a symbol. The Makefile netlists each leaf twice into build/: build/sim with the estimated wire loads (capacitors marked lvs_ignore) and build/lvs without them. The levels above are hand-written SPICE in spice/ (frontend, zoom_adc, bitzoom, and sequencer_io around the co-simulated sequencer).
 
 ## Departures from the plan
 
 | item | plan | here | reason |
 |---|---|---|---|
-| bias distribution | ibias ports | one nbias gate voltage from a diode-connected NMOS fed by one unit | every block mirrors the same unit with L = 4 um |
 | bipolar_core ports | no park feed | the park unit feeds vpark directly at the level above | the park diode needs its unit |
-| clock_phases, int_switch | no reset window | rst_win output and input | Ci is shorted only while rst_int and rst_win are high (review case S5) |
+| clock_phases, int_switch | no reset window | rst_win output and input | Ci is reset only while rst_int and rst_win are high (review case S5) |
 | fine restart | after 16 equal decisions | after a complete run whose count is 0, 1, 63 or 64 | review cases S1 and S3 |
 | count | 0 to 64 | 0 to 63 | the first fine cycle after a Ci reset uses d = 0 |
-| bias amplifier | plain two-stage | cascoded input pair and second-stage sink, filtered nbias | offset of the unchopped second stage and phase margin |
+| bias amplifier | plain two-stage, 1 pF | cascoded input pair and second-stage sink, filtered branch, 1.35 pF Miller capacitor | offset of the unchopped second stage, and phase margin at ff_hot with the branch of its own |
 | npn13G2 | self-heating on | selft = 0 | the solver stalls near zero current and when cold, and the heating is a few mK |
 | comparator | StrongARM | double-tail latch with sampling capacitors | StrongARM decisions on 0.3 mV depended on the time step |
 | vcm | about 0.6 V | 0.46 to 0.50 V, one diode and an rhigh drop | a flat level over corners, and NMOS-only switches on sum and hold |
 | int_ota | two-stage | folded cascode with boosted cascodes, 1.31 uA | gain above 80 dB with lv devices, compensated by its load |
-| strobe | buffered clock | ends when the reset window opens | the comparator's reset kick settles in az, before Ci leaves reset |
+| output-side switch of Ci | small transmission gate with dummies | NMOS of 0.26 um with a 0.15 um dummy | an off lv PMOS drain puts 13 pA into a plate at ff_hot, which no NMOS leak balances |
 
 ## Simulation cost
 
