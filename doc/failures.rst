@@ -66,12 +66,14 @@ With a bias branch of its own for the amplifier, the loop phase margin fell from
 Core device stopped the solver at ss_cold
 -----------------------------------------
 
-With the stronger pull-down of the new start-up circuit, loop_ac and startup stopped at ss_cold with "timestep too small" in the npn13G2 of the bias core, 12.9 us into the ramp. At that instant the loop carried about 3 nA, the core device sat at 0.64 V and -40 C, and the start-up circuit was just pulling vp down. The diffusion and junction charges of the device at these currents are a few aC, far below ngspice's default charge tolerance of 10 fC, so the truncation-error control ignored them and took steps across the pull-down edge that the device's Newton iteration could not follow. The same deck passed with chgtol = 1e-17, with trtol = 1, or with a 1 ns step limit, and failed with maxord = 2, abstol = 1e-14, xmu = 0.4 or trapezoidal integration. The bias-loop benches now set chgtol = 1e-17, which scales the charge tolerance to the core devices.
+With the stronger pull-down of the new start-up circuit, loop_ac and startup stopped at ss_cold with "timestep too small" in the npn13G2 of the bias core, 12.9 us into the ramp. At that instant the loop carried about 3 nA, the core device sat at 0.64 V and -40 C, and the start-up circuit was just pulling vp down. The same deck passed with chgtol = 1e-17 or with trtol = 1, and failed with maxord = 2, abstol = 1e-14, xmu = 0.4 or trapezoidal integration. The bias-loop benches now integrate with backward Euler (maxord = 1), which passed the same decks and every corner with four mismatch samples. Why second-order gear fails on this device is not shown. The stops come where a sharp edge follows a quiet stretch, so the step shrinks a hundredfold in one go, and the device's internal charges at these currents are a few aC.
 
-Clock chain cost and snap-back timing
--------------------------------------
+New clock order stopped the whole channel
+-----------------------------------------
 
-The reworked clock_phases was first tried with cells whose own output snaps their ramp node to the rail, which cost the fewest timepoints. With the whole channel's step control such a cell fired about 0.1 us early (0.315 us against 0.420 us with 1 ns steps), and in the full chain a cell fired in the same step as the one before it. Weaker snaps cost more timepoints than none. The cells now have no snap of their own, and each ramp is cut off by the next event, except cell 3 after the clock fall, because cells 4 and 5 follow it at once and the cut-off let the solver flip the whole chain in one step. At ss_cold the transient stopped with "timestep too small" on vdd until the floating internal nodes got their 1 fF wire loads. The clock_order bench now takes 895 timepoints a period at tt with trtol = 1, against 1,001 for the first design in the same bench. A switching instant costs 50 to 80 timepoints at these settings whatever its edge rate, so ten instants a period leave the block far above its share of the 500-timepoint aim (simulation_cost in the pending list).
+The reworked clock_phases was first tried with cells whose own output snaps their ramp node to the rail, which cost the fewest timepoints. With the whole channel's step control such a cell fired about 0.1 us early (0.315 us against 0.420 us with 1 ns steps), and in the full chain a cell fired in the same step as the one before it. Weaker snaps cost more timepoints than none. The cells now have no snap of their own, and each ramp is cut off by the next event, except cell 3 after the clock fall, because cells 4 and 5 follow it at once and the cut-off let the solver flip the whole chain in one step. At ss_cold the transient stopped with "timestep too small" on vdd until the floating internal nodes got their 1 fF wire loads. That chain took 895 timepoints a period at tt in clock_order with trtol = 1, against 1,001 for the first design in the same bench, and met its order at every corner. A switching instant costs 50 to 80 timepoints at these settings whatever its edge rate, so ten instants a period leave the block far above its share of the 500-timepoint aim.
+
+The whole channel with that chain stopped at tt with "timestep too small" in the bias core's npn13G2 (Q1, fed through the 470 kOhm resistor) in every trial, at 15 to 165 us, always in a quiet stretch just as one of the chain's cells fired (int or the mv cluster). Q1 carried its working 90 nA and its nodes had not moved. The stop stayed with a stiffer supply (0.01 Ohm or 100 pF), a 0.3 pF capacitor on the chain's bias diode, an ideal current into the chain's bias in place of its unit (so no coupling through vp), 55 fF on Q1's collector, an ideal resistor in place of the rhigh in series with Q1, tmax of 20 or 50 ns, abstol of 1e-11, xtrtol = 7, KLU, and pivot or gmin settings. It went away with chgtol = 1e-17, at 4,612 timepoints a period (31 minutes for the coarse run), and with backward Euler (maxord = 1), at more than 25 minutes for the coarse run. The first clock chain on its own bias branch ran the coarse search at tt with second-order gear, so the new chain is set aside until the stop is understood. The trials are the corners work's starting point.
 
 Output-side switch of Ci
 ------------------------

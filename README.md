@@ -57,7 +57,7 @@ The start-up circuit compares one unit of loop current with a sink of four thick
 
 The bipolar core takes dVBE from a single device Q. In one phase one unit source feeds Q and five feed a dump device, and in the other phase the five feed Q. The single source rotates over the six (DEM), one step per cycle. A park diode at I holds vpark, the node on which unselected capacitor units wait.
 
-The integrator is single-ended with correlated double sampling. The summing-side plate of Ci stays on the summing node, and only the output-side plate switches. In az the amplifier is in unity gain and the output-side plate floats. In int it returns to the output and Ci closes the loop, and the left plates of the units move, so each unit moves C (V_int - V_az) onto Ci without the amplifier offset. In a normal cycle with k units selected the output moves by (C/Ci)(VBE - k dVBE). A Ci reset keeps the output-side plate on the output through az, when the output equals the summing node, so Ci enters int empty. swap_ci exchanges the roles of the two plates once per conversion, break-before-make. The comparator compares the output with its value held at the end of az (hold). It is a double-tail latch with an integrating preamplifier, sampling capacitors on both inputs and an SR latch that keeps bs until the next strobe.
+The integrator is single-ended with correlated double sampling. The summing-side plate of Ci stays on the summing node, and only the output-side plate switches. In az the amplifier is in unity gain and the output-side plate floats. In int it returns to the output and Ci closes the loop, and the left plates of the units move, so each unit moves C (V_int - V_az) onto Ci without the amplifier offset. In a normal cycle with k units selected the output moves by (C/Ci)(VBE - k dVBE). A Ci reset keeps the output-side plate on the output in the reset window of az, when the output equals the summing node, so Ci enters int empty. swap_ci exchanges the roles of the two plates once per conversion, break-before-make. The comparator compares the output with its value held at the end of az (hold). It is a double-tail latch with an integrating preamplifier, sampling capacitors on both inputs and an SR latch that keeps bs until the next strobe.
 
 The coarse search tries k = 16, 8, 4, 2 and 1 on top of the code found so far. Each step resets Ci and integrates two cycles, one in each chop phase. The fine conversion runs 64 cycles with k = n + (bs XOR inv). The last 32 cycles run inverted (inv = 1) with Ci reversed (swap_ci), which cancels constant charge errors. count is the sum of (bs XOR inv), and X = n + count/64. A fine run that ends with count at 0, 1, 63 or 64 is repeated once with n moved by one, and the result with the less extreme count is kept.
 
@@ -65,17 +65,17 @@ The coarse search tries k = 16, 8, 4, 2 and 1 on top of the code found so far. E
 
 | event | after clk rise (tt) | after clk fall (tt) |
 |---|---|---|
-| strobe rises | 0.00 us | |
-| int falls, then az rises | 0.52 us, 0.82 us | |
-| mv falls | 1.06 us | |
-| clk_s rises (sequencer edge) | 1.35 us | |
-| rst_win rises, strobe falls | 1.66 us | |
-| az falls | | 0.00 us |
-| int rises | | 0.49 us |
-| rst_win falls | | 0.69 us |
-| mv rises, clk_s falls | | 1.49 us |
+| strobe | rises with clk, falls with rst_win | |
+| int falls, az rises | 0.75 us, 1.13 us | |
+| mv falls | 1.51 us | |
+| clk_s rises (sequencer edge) | 1.88 us | |
+| rst_win rises, strobe falls | 2.26 us | rst_win falls with clk |
+| az falls, int rises | | 1.0 us, 1.38 us |
+| mv rises | | 2.38 us |
 
-Strobe and the end of az come straight from the clock buffer, so nothing in the block switches for more than 6 us before either. The other events come from a chain of five current-starved delay cells, each derived from the one before it, so the order holds at every corner (clock_order bench: order_ok, and at least 0.1 us between events). Sequencer outputs change at clk_s while the output-side plate of Ci floats. Ci is reset while rst_int and rst_win are both high, and rst_win ends only after int has risen.
+Each event is derived from the one before it by a chain of current-starved stages, so the order holds at every corner (clock_order bench: order_ok, and at least 0.1 us between events). The chain runs on a bias branch of its own, so its stages no longer kick the integrator's bias. Sequencer outputs change at clk_s while the output-side plate of Ci floats. Ci is reset while rst_int and rst_win are both high.
+
+The plan's event order, with strobe first at the clock rise, the end of az first at the clock fall and the reset window lasting until int, was built as a five-cell chain and met its order at every corner in clock_order (895 timepoints a period at tt in that bench). The whole channel with it stopped with "timestep too small" in the bias core's npn13G2 at every trial at tt, so that chain is not in this revision (doc/failures.rst). With the chain kept here the reset window ends at the clock fall, so in a reset cycle the output-side plate leaves the output 1.0 us before az ends, while the amplifier is still in unity gain.
 
 ### Sequencer
 
@@ -111,7 +111,7 @@ During reset every output holds a fixed value. In ngspice the sequencer runs thr
 | int_ota | vdd vss inp inn out ibias | 1.31 uA |
 | int_switch | vdd vss sum out az int rst_int rst_win swap_ci hold | dynamic |
 | comparator | vdd vss inp inn strobe bs | dynamic |
-| clock_phases | vdd vss ibias clk strobe az int mv clk_s rst_win | 0.23 uA |
+| clock_phases | vdd vss ibias clk strobe az int mv clk_s rst_win | 0.12 uA |
 | vcm_ref | vdd vss ibias vcm | 90 nA, one unit |
 
 The bias branches are half units (2 x 4 um) into diodes of 0.5 x 4 um for the amplifier, int_ota and clock_phases, and one whole unit straight into the diode stack of vcm_ref. Each leaf is an xschem schematic (xschem/) with a symbol. The Makefile netlists each leaf twice into build/: build/sim with the estimated wire loads (capacitors marked lvs_ignore) and build/lvs without them. The levels above are hand-written SPICE in spice/ (frontend, zoom_adc, bitzoom, and sequencer_io around the co-simulated sequencer).
