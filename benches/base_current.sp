@@ -34,7 +34,7 @@ xr4 r4 r4 0 0 npn13G2 selft=0
 xr5 r5 r5 0 0 npn13G2 selft=0
 xrpark rpark rpark 0 0 npn13G2 selft=0
 
-.option method=gear reltol=1e-4
+.option method=gear maxord=1 reltol=1e-4
 .control
 set num_threads=1
 let temps = vector(6)

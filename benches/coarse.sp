@@ -68,6 +68,8 @@ let near_integer = abs(x_core - nearest) lt 0.02
 let code_ok = (n eq floor(x_core)) | (near_integer & ((n eq nearest) | (n eq nearest - 1)))
 
 * charge of each cycle: the stored step of Ci against -(C/Ci)(k dvq + dlv), C/Ci = 1/2.
+* The gain is fitted on cycles within four units of X, since the first steps of the search
+* drive the output out of the amplifier's range at the hot corners.
 * Ci holds the sum of the cycles since its reset, and out in az sits at the summing node, so
 * the cycle from the clock fall of period p to the rise of p+1 stores out(rise) - out(az).
 let first_worst = 0
@@ -96,8 +98,10 @@ while period <= 13
   let expected = -(units*dvq + dlv)/2
   let error_x = (step - expected)/(abs(dvq)/2)
   if units gt 0
-    let fit_cross = fit_cross + step*expected
-    let fit_square = fit_square + expected*expected
+    if abs(units - x_core) le 4
+      let fit_cross = fit_cross + step*expected
+      let fit_square = fit_square + expected*expected
+    end
     if abs(units - x_core) le 2
       if reset_before
         let first_judged = first_judged + 1

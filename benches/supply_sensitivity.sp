@@ -18,7 +18,7 @@ xota_diode ibias_ota ibias_ota 0 0 sg13_lv_nmos w=0.5u l=4u ng=1 m=1 as=0.17p ad
 xvcm vdd 0 ibias_vcm vcm vcm_ref
 xclock_diode ibias_clk ibias_clk 0 0 sg13_lv_nmos w=0.5u l=4u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-.option method=gear reltol=1e-4
+.option method=gear maxord=1 reltol=1e-4
 .control
 set num_threads=1
 let corner_temp = $temp

@@ -66,7 +66,7 @@ With a bias branch of its own for the amplifier, the loop phase margin fell from
 Core device stopped the solver at ss_cold
 -----------------------------------------
 
-With the stronger pull-down of the new start-up circuit, loop_ac and startup stopped at ss_cold with "timestep too small" in the npn13G2 of the bias core, 12.9 us into the ramp. At that instant the loop carried about 3 nA, the core device sat at 0.64 V and -40 C, and the start-up circuit was just pulling vp down. The same deck passed with chgtol = 1e-17 or with trtol = 1, and failed with maxord = 2, abstol = 1e-14, xmu = 0.4 or trapezoidal integration. The bias-loop benches now integrate with backward Euler (maxord = 1), which passed the same decks and every corner with four mismatch samples. Why second-order gear fails on this device is not shown. The stops come where a sharp edge follows a quiet stretch, so the step shrinks a hundredfold in one go, and the device's internal charges at these currents are a few aC.
+With the stronger pull-down of the new start-up circuit, loop_ac and startup stopped at ss_cold with "timestep too small" in the npn13G2 of the bias core, 12.9 us into the ramp. At that instant the loop carried about 3 nA, the core device sat at 0.64 V and -40 C, and the start-up circuit was just pulling vp down. The same deck passed with chgtol = 1e-17 or with trtol = 1, and failed with maxord = 2, abstol = 1e-14, xmu = 0.4 or trapezoidal integration. The bias-loop benches and the block benches of the core (base_current, supply_sensitivity) now integrate with backward Euler (maxord = 1), which passed the same decks and every corner with four mismatch samples. base_current stopped the same way at tt, 1.9 us into its ramp, before the change. Why second-order gear fails on this device is not shown. The stops come where a sharp edge follows a quiet stretch, so the step shrinks a hundredfold in one go, and the device's internal charges at these currents are a few aC.
 
 New clock order stopped the whole channel
 -----------------------------------------
