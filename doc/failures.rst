@@ -61,7 +61,7 @@ With the bias branches moved into the consumers, the startup bench's 100 us ramp
 Loop phase margin at ff_hot after the bias branches
 ---------------------------------------------------
 
-With a bias branch of its own for the amplifier, the loop phase margin fell from 67.7 to 58.9 degrees at tt and from 61.3 to 51.9 degrees at ff_hot, below the 55 degree limit. The loop gain below 300 kHz was unchanged, but the phase at 3 MHz was 16 degrees lower. The cause is the path from vp through the amplifier's branch unit to its second-stage sink, which the first cut filtered with the gate load of every consumer on its shared nbias line. A capacitor on the new diode node or on the filtered gate line moved the margin by only a few degrees either way. The Miller capacitor is now 30 x 30 um (1.35 pF), which gives 71.6, 79.6, 74.5 and 63.2 degrees at tt, ss_cold, ss_hot and ff_hot. The lower crossover slows the chop settling, which was already open at ss_cold (amp_settling in the pending list).
+With a bias branch of its own for the amplifier, the loop phase margin fell from 67.7 to 58.9 degrees at tt and from 61.3 to 51.9 degrees at ff_hot, below the 55 degree limit. The loop gain below 300 kHz was unchanged, but the phase at 3 MHz was 16 degrees lower. The cause is the path from vp through the amplifier's branch unit to its second-stage sink, which the first cut filtered with the gate load of every consumer on its shared nbias line. A capacitor on the new diode node or on the filtered gate line moved the margin by only a few degrees either way. The Miller capacitor is now 30 x 30 um (1.35 pF), which gives 71.6, 79.6, 74.5 and 63.2 degrees at tt, ss_cold, ss_hot and ff_hot. The chop settling got worse at the same change: the worst of 20 samples 2 us after a chop edge rose from 46.7, 125.9, 49.6 and 9.0 uV to 161, 425, 320 and 55 uV at tt, ss_cold, ss_hot and ff_hot. The Miller capacitor is not the main cause. With three samples at each corner, a 28 um or 26 um capacitor, with or without 0.15 to 0.3 pF on the branch diode, still left ss_cold above 300 uV, and 0.5 to 1 pF on the diode with the 30 um capacitor made ss_hot worse (about 590 uV). The second-stage sink follows the loop-current step of each chop phase through the amplifier's branch, which the shared line of the first cut filtered with the gate load of every consumer. amp_settling stays in the pending list with these figures.
 
 Core device stopped the solver at ss_cold
 -----------------------------------------
