@@ -25,27 +25,37 @@ This revision is the first cut of the whole channel on transistors. Corners, mis
 
 ## Results
 
-All figures come from schematic netlists with estimated wire loads (build/sim), in one `signoff run signoff/bitzoom.toml` on a clean clone of this revision (the CI run, 2026-12-20). No layout is drawn yet, and the model does not exist yet. Mismatch rows give the worst of 20 fixed-seed samples at each corner.
+All figures come from schematic netlists with estimated wire loads (build/sim), from `signoff sim signoff/bitzoom.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot` of each bench on this revision, with the same decks, seeds and corners as `signoff run` in CI. No layout is drawn yet, and the model does not exist yet. Mismatch rows give the worst of 20 fixed-seed samples at each corner. Open rows are listed with their reasons in signoff/pending.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| amp_offset (uV, mean of both chop phases) | 100 | 14.6 | 16.3 | 20.0 | 36.5 | met |
-| amp_settling (uV, 2 us after a chop edge) | 50 | 46.7 | 125.9 | 49.6 | 9.0 | open at ss_cold |
-| loop_phase_margin (deg, each chop phase) | 55 min | 67.7 | 74.9 | 71.6 | 61.3 | met |
-| loop_startup (us) | 50 | 11.3 | 20.4 | 10.1 | 9.2 | met |
+| amp_offset (uV, mean of both chop phases) | 100 | 18.2 | 28.0 | 22.2 | 44.3 | met |
+| amp_settling (uV, 2 us after a chop edge) | 50 | 161 | 425 | 320 | 55 | open |
+| loop_phase_margin (deg, each chop phase) | 55 min | 71.6 | 79.6 | 74.5 | 63.2 | met |
+| loop_startup (us) | 50 | 10.0 | 17.6 | 10.2 | 12.2 | met |
+| loop_restart (us, after a dip, a brown-out and a slow ramp) | 50 | 10.5 | 5.3 | 3.2 | 1.4 | met |
+| startup_error (uV, input-referred, once off) | 10 | 0.00007 | 0.00002 | 0.0005 | 0.0056 | met |
 | base_current_error (C, after the 30 C trim) | 0.05 | 0.004 | 0.005 | 0.005 | 0.003 | met |
 | base-current error untrimmed (C) | | 0.047 | 0.079 | 0.079 | 0.028 | printed beside |
-| integrator_phase_margin (deg) | 55 min | 77.8 | 77.7 | 74.8 | 74.9 | met |
-| integrator DC gain (dB) | 80 min (budget) | 90.3 | 91.7 | 83.2 | 83.3 | met |
+| integrator_phase_margin (deg) | 55 min | 81.2 | 79.1 | 77.0 | 78.8 | met |
+| integrator DC gain (dB) | 80 min (budget) | 89.7 | 91.0 | 84.7 | 81.1 | met |
+| switch_charge_first_cycle (aC, integrator alone) | 35 | 4.3 | 3.6 | 14.4 | 20.2 | met |
+| switch_charge_later_cycles (aC, integrator alone) | 35 | 8.4 | 21.1 | 8.7 | 50.9 | open at ff_hot |
 | supply_sensitivity (C/V, stretch) | 0.3 | 0.23 | 0.25 | 0.28 | 0.16 | met |
 | phase_order (clock_order.order_ok) | 1 | 1 | 1 | 1 | 1 | met |
-| least gap between clock events (us) | 0.1 min | 0.38 | 0.71 | 0.41 | 0.15 | met |
+| least gap between clock events (us) | 0.1 min | 0.39 | 0.61 | 0.40 | 0.17 | met |
 | vq_leakage (nA, 16 units selected) | 1 | 0.0006 | 0.00001 | 0.50 | 0.80 | met |
-| coarse_code (n against floor(X) of the core) | 1 | 0 (13 for 14.13) | stopped at 220 us | 1 (7 for 8.004) | 0 (6 for 7.99) | open |
-| conversion_typical (x_error) | 0.04 | 0.164 (n = 13, count = 62, 13.969 for 14.132) | | | | open |
-| supply_current (uA, mean over the conversion) | 9 | 5.69 | | | | met |
+| coarse_code (n against floor(X) of the core) | 1 | 1 (14 for 14.132) | stopped at 12.7 us | voided at 8.2 us | 1 (7 for 7.991) | open |
+| charge_first_cycle (of X, whole channel) | 0.02 | 0.028 | | | 0.037 | open |
+| charge_later_cycles (of X, whole channel) | 0.02 | 0.017 | | | 0.010 | open at ss_cold, ss_hot |
+| gain error of the cycles within 4 of X (%) | | 0.15 | | | | printed beside |
+| simulation_cost (timepoints a period) | 500 | 1,226 | | | 1,108 | open |
+| conversion_typical (x_error) | 0.04 | CONVERSION_FIGURE | | | | CONVERSION_STATUS |
+| supply_current (uA, mean over the conversion) | 9 | SUPPLY_FIGURE | | | | SUPPLY_STATUS |
 | model_agreement, model_accuracy | 0.04, 1.5 C | | | | | model not built |
 | logic_bench, logic_reset, logic_routing, slack | | | | | | not built |
+
+The charge rows of the whole channel compare the step stored on Ci in each cycle of the coarse search with (C/Ci)(VBE - k dVBE) taken from vq and lv of the same run, in units of X, for the cycles whose k is within two of X. The first cycle after each Ci reset is judged apart from the later ones. At ss_cold the transient stops in the bias core's npn13G2 during start-up, and at ss_hot the co-simulation prints a time reversal, which voids the run, so neither corner has a coarse figure yet.
 
 The Icarus test of the sequencer alone (make test-rtl) feeds X = 14.126, 8.95, 8.999, 7.95 (also with a comparator offset that makes the coarse code 8), 21.5, 7.9, 16.001, 12.03 and 10.5 through both halves of the fine conversion with a behavioural integrator, and reports failures = 0 and unknown_outputs = 0 after reset.
 
@@ -133,7 +143,7 @@ The bias branches are half units (2 x 4 um) into diodes of 0.5 x 4 um for the am
 
 ## Simulation cost
 
-The pilot of the whole channel is the coarse bench: 290 us of simulated time, about 14 clock periods, at tt on one thread. It took 7 min 56 s of CPU for 17,888 timepoints, about 1,230 a clock period at about 27 ms each, with the first cut of the integrator blocks. A full conversion (1.62 ms) therefore takes about 45 to 50 minutes a corner, three times the 15-minute aim. Most timepoints fall in the 2.5 us after each clock edge, where the delay ramps of clock_phases run, and the co-simulated sequencer forces ngspice's trtol to 1. A cheaper clock_phases and looser step control were tried and both stopped the transient (doc/failures.rst), so the cost is recorded here as not yet cut, and the conversion bench runs at tt only with a 90-minute limit. In the CI run the conversion took about 48 minutes, and the whole of .ci/run took 2900 s of wall time on 8 cores.
+The coarse bench, 290 us of simulated time over 14 clock periods on one thread, counts its own solver timepoints over the eleven periods of the search: 1,226 a period at tt (about 11 minutes of CPU for the run) and 1,108 at ff_hot, against the 500 that a 20-minute conversion needs. The co-simulated sequencer forces ngspice's trtol to 1. Three levers were tried and recorded in doc/failures.rst. A clock chain with ten switching instants a period cost 11% less in its own bench, but the whole channel with it stopped in the bias core's npn13G2. Looser truncation control (xtrtol = 7) stopped the run at 87 us and 165 us in the same device. Backward Euler, which cures that stop in the block benches, made the coarse run take more than 25 minutes. A conversion at tt (1.62 ms) took CONVERSION_MINUTES minutes of CPU, and the conversion bench keeps its 90-minute limit.
 
 ## Set-up
 
