@@ -50,12 +50,12 @@ All figures come from schematic netlists with estimated wire loads (build/sim), 
 | charge_later_cycles (of X, whole channel) | 0.02 | 0.017 | | | 0.010 | open at ss_cold, ss_hot |
 | gain error of the cycles within 4 of X (%) | | 0.15 | | | | printed beside |
 | simulation_cost (timepoints a period) | 500 | 1,226 | | | 1,108 | open |
-| conversion_typical (x_error) | 0.04 | CONVERSION_FIGURE | | | | CONVERSION_STATUS |
-| supply_current (uA, mean over the conversion) | 9 | SUPPLY_FIGURE | | | | SUPPLY_STATUS |
+| conversion_typical (x_error) | 0.04 | stopped at 926 us | | | | open |
+| supply_current (uA, mean over the conversion) | 9 | not measured | | | | open |
 | model_agreement, model_accuracy | 0.04, 1.5 C | | | | | model not built |
 | logic_bench, logic_reset, logic_routing, slack | | | | | | not built |
 
-The charge rows of the whole channel compare the step stored on Ci in each cycle of the coarse search with (C/Ci)(VBE - k dVBE) taken from vq and lv of the same run, in units of X, for the cycles whose k is within two of X. The first cycle after each Ci reset is judged apart from the later ones. At ss_cold the transient stops in the bias core's npn13G2 during start-up, and at ss_hot the co-simulation prints a time reversal, which voids the run, so neither corner has a coarse figure yet.
+The charge rows of the whole channel compare the step stored on Ci in each cycle of the coarse search with (C/Ci)(VBE - k dVBE) taken from vq and lv of the same run, in units of X, for the cycles whose k is within two of X. The first cycle after each Ci reset is judged apart from the later ones. At ss_cold the transient stops in the bias core's npn13G2 during start-up, and at ss_hot the co-simulation prints a time reversal, which voids the run, so neither corner has a coarse figure yet. The conversion at tt stops the same way at 926 us, in the fine conversion, so this revision has no conversion figure and no supply current (the first cut measured 5.69 uA).
 
 The Icarus test of the sequencer alone (make test-rtl) feeds X = 14.126, 8.95, 8.999, 7.95 (also with a comparator offset that makes the coarse code 8), 21.5, 7.9, 16.001, 12.03 and 10.5 through both halves of the fine conversion with a behavioural integrator, and reports failures = 0 and unknown_outputs = 0 after reset.
 
@@ -143,13 +143,13 @@ The bias branches are half units (2 x 4 um) into diodes of 0.5 x 4 um for the am
 
 ## Simulation cost
 
-The coarse bench, 290 us of simulated time over 14 clock periods on one thread, counts its own solver timepoints over the eleven periods of the search: 1,226 a period at tt (about 11 minutes of CPU for the run) and 1,108 at ff_hot, against the 500 that a 20-minute conversion needs. The co-simulated sequencer forces ngspice's trtol to 1. Three levers were tried and recorded in doc/failures.rst. A clock chain with ten switching instants a period cost 11% less in its own bench, but the whole channel with it stopped in the bias core's npn13G2. Looser truncation control (xtrtol = 7) stopped the run at 87 us and 165 us in the same device. Backward Euler, which cures that stop in the block benches, made the coarse run take more than 25 minutes. A conversion at tt (1.62 ms) took CONVERSION_MINUTES minutes of CPU, and the conversion bench keeps its 90-minute limit.
+The coarse bench, 290 us of simulated time over 14 clock periods on one thread, counts its own solver timepoints over the eleven periods of the search: 1,226 a period at tt (about 11 minutes of CPU for the run) and 1,108 at ff_hot, against the 500 that a 20-minute conversion needs. The co-simulated sequencer forces ngspice's trtol to 1. Three levers were tried and recorded in doc/failures.rst. A clock chain with ten switching instants a period cost 11% less in its own bench, but the whole channel with it stopped in the bias core's npn13G2. Looser truncation control (xtrtol = 7) stopped the run at 87 us and 165 us in the same device. Backward Euler, which cures that stop in the block benches, made the coarse run take more than 25 minutes. The conversion at tt reached 926 us of its 1.62 ms in 36 minutes of one core before it stopped, so a whole conversion would take about an hour, and the conversion bench keeps its 90-minute limit.
 
 ## Set-up
 
 The project needs xschem, ngspice 45 with d_cosim, Icarus Verilog, the IHP SG13G2 kit under $PDK_ROOT and `signoff`, the sign-off command of this workplace. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off; SIGNOFF OPEN means that every failing item is on the pending list.
 
-A typical conversion, which prints n, count, the converted X and X of the core operating point:
+A typical conversion, which prints n, count, the converted X and X of the core operating point, takes about an hour of one core (this revision's run stopped at 926 us in the solver, see Results):
 
     make typical
 
