@@ -48,7 +48,7 @@ All figures come from schematic netlists with estimated wire loads (build/sim), 
 | coarse_code (n against floor(X) of the core) | 1 | 1 (14 for 14.132) | stopped at 12.7 us | voided at 8.2 us | 1 (7 for 7.991) | open |
 | charge_first_cycle (of X, whole channel) | 0.02 | 0.028 | | | 0.037 | open |
 | charge_later_cycles (of X, whole channel) | 0.02 | 0.017 | | | 0.010 | open at ss_cold, ss_hot |
-| gain error of the cycles within 4 of X (%) | | 0.15 | | | | printed beside |
+| gain error of the cycles within 4 of X (%) | | -0.19 | | | 0.64 | printed beside |
 | simulation_cost (timepoints a period) | 500 | 1,226 | | | 1,108 | open |
 | conversion_typical (x_error) | 0.04 | stopped at 926 us | | | | open |
 | supply_current (uA, mean over the conversion) | 9 | not measured | | | | open |
