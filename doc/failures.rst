@@ -31,7 +31,7 @@ clock_phases costs most of the timepoints of the whole channel (about 670 of 123
 Coarse code one low
 -------------------
 
-The whole channel returns a coarse code one below floor(X) at tt (n = 13 for X = 14.13) and at ff_hot (n = 6 for X = 7.99), and a correct code at ss_hot (n = 7 for X = 8.004, within 0.02 of 8). A pilot with the first integrator cut showed where the charge goes wrong. The output per cycle matched (C/Ci)(X - k) dVBE within a few mV in the second cycle of each step, but the first cycle, after the Ci reset, landed 15 to 29 mV low, about one unit of X. The summing node moves about 1 mV with vcm at each clock edge, because the clock chain kicks nbias and vcm_ref mirrors nbias. Ci connects and disconnects 0.75 us to 1.4 us after the edges, while that disturbance is still settling, and a step of the summing node reaches Ci multiplied by the ratio of the 32 units to Ci, 16 in all. A second suspect was the comparator's reset kick, since strobe fell with the clock just when Ci left reset. strobe now ends when the reset window opens, which did not change the codes. A 1.35 pF decoupling capacitor on vcm alone did not change the code either, so the OTA's own bias, also on nbias, is the next suspect. The fix to try is a quiet bias for the integrator (a filtered nbias copy for int_ota and vcm_ref) and Ci switching moved away from the clock edges. The coarse_code row stays open until then.
+The whole channel returns a coarse code one below floor(X) at tt (n = 13 for X = 14.13) and at ff_hot (n = 6 for X = 7.99), and a correct code at ss_hot (n = 7 for X = 8.004, within 0.02 of 8). A pilot with the first integrator cut showed where the charge goes wrong. The output per cycle matched (C/Ci)(X - k) dVBE within a few mV in the second cycle of each step, but the first cycle, after the Ci reset, landed 15 to 29 mV low, about one unit of X. The summing node moves about 1 mV with vcm at each clock edge, because the clock chain kicks nbias and vcm_ref mirrors nbias. Ci connects and disconnects 0.75 us to 1.4 us after the edges, while that disturbance is still settling, and a step of the summing node reaches Ci multiplied by the ratio of the 32 units to Ci, 16 in all. A second suspect was the comparator's reset kick, since strobe fell with the clock just when Ci left reset. strobe now ends when the reset window opens, which did not change the codes. A 1.35 pF decoupling capacitor on vcm alone did not change the code either, so the OTA's own bias, also on nbias, is the next suspect. The fix was bias as currents, with a branch into a diode of its own for the clock chain, int_ota and vcm_ref, and the code is now right at tt (14 for X = 14.13) and ff_hot (7 for X = 7.99).
 
 StrongARM decisions depended on the time step
 ----------------------------------------------
@@ -79,3 +79,8 @@ Output-side switch of Ci
 ------------------------
 
 The plan's transmission gate on the output-side plate did not hold its charge. At ff_hot an off lv PMOS drain puts 13 pA into its node through its junction to the n-well, whatever its gate voltage and length, while an off NMOS drain takes only 0.14 pA out, so no size of the pair balances. Each plate also spends half of the conversion on the summing node, where that PMOS leak moved the first cycle after a reset by -1.47 mV at ff_hot. Tying the PMOS well to out removed the constant leak but left one proportional to the stored value. A gate with both half-size dummies gave -0.3 to -0.7 mV, a gate that opened its PMOS first +0.37 mV, and a slow gate drive +1.7 mV, since the switch then injects less and the dummy over-compensates. The switch is now an NMOS of 0.26 um with a 0.15 um dummy that closes one inverter later, tuned over the corners. It conducts at ss_cold up to 0.55 V, beyond the range where int_ota keeps its gain. The integrator_step bench at first stopped with "timestep too small" on vdd at strobe edges with 0.1 Ohm and 10 pF on its supply, and runs with 1 Ohm and 100 pF.
+
+Conversion stopped in the bias core
+-----------------------------------
+
+With the bias branches, the new start-up circuit and the new integrator switch, the conversion at tt stopped at 926 us, in the fine conversion, with "timestep too small" in the bias core's npn13G2 (Q1), 1.5 us after a clock rise where mv falls and the core's sources change over. The first cut's conversion ran to its end at tt. The coarse bench, which stops after 290 us, runs to its end at tt and ff_hot with the same blocks. No conversion figure or supply current exists for this revision, and both rows are in the pending list. The stop is the same one as in the new clock order's trials, and backward Euler, which cures it in the block benches, would take the conversion past the 90-minute limit.
