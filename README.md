@@ -143,7 +143,7 @@ The bias branches are half units (2 x 4 um) into diodes of 0.5 x 4 um for the am
 
 ## Simulation cost
 
-In the CI run of commit 69d8242, the coarse bench, 290 us of simulated time over 14 clock periods on one thread, counts its own solver timepoints over the eleven periods of the search: 1,226 a period at tt (about 11 minutes of CPU for the run) and 1,108 at ff_hot, against the 500 that a 20-minute conversion needs. The co-simulated sequencer forces ngspice's trtol to 1. Three levers were tried and recorded in doc/failures.rst. A clock chain with ten switching instants a period cost 11% less in its own bench, but the whole channel with it stopped in the bias core's npn13G2. Looser truncation control (xtrtol = 7) stopped the run at 87 us and 165 us in the same device. Backward Euler, which cures that stop in the block benches, made the coarse run take more than 25 minutes. The conversion at tt reached 926 us of its 1.62 ms in 36 minutes of one core before it stopped (a `signoff sim` run of the same commit, and again in the CI run), so a whole conversion would take about an hour, and the conversion bench keeps its 90-minute limit.
+In the CI run of commit 69d8242, the coarse bench, 290 us of simulated time over 14 clock periods on one thread, counts its own solver timepoints over the eleven periods of the search: 1,226 a period at tt (about 11 minutes of CPU for the run) and 1,108 at ff_hot, against the 500 that a 20-minute conversion needs. The co-simulated sequencer forces ngspice's trtol to 1. Three levers were tried and recorded in doc/failures.rst. A clock chain with ten switching instants a period cost 11% less in its own bench, but the whole channel with it stopped in the bias core's npn13G2. Looser truncation control (xtrtol = 7) stopped the run at 87 us and 165 us in the same device. Backward Euler, which cures that stop in the block benches, made the coarse run take more than 25 minutes. The conversion at tt reached 926 us of its 1.62 ms in 36 minutes of one core before it stopped (a `signoff sim` run of the same circuits and deck, and again in the CI run), so a whole conversion would take about an hour, and the conversion bench keeps its 90-minute limit.
 
 ## Set-up
 
