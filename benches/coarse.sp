@@ -15,7 +15,11 @@ rstart start_source start 10k
 
 xdut vdd 0 clk rst_n start n0 n1 n2 n3 n4 count0 count1 count2 count3 count4 count5 count6 done bitzoom
 
-.option method=gear reltol=1e-4
+* reltol 1e-5 and steps of at most 30 ns: with looser step control a Newton failure at an edge
+* that sets no breakpoint (a clock-chain cell, the start-up inverter) left NaN in the solution,
+* and no cut of the step recovered (kit issue 'Convergence issues in transient simulation with
+* switched HBT devices')
+.option method=gear reltol=1e-5
 .control
 set num_threads=1
 save v(n0) v(n1) v(n2) v(n3) v(n4) v(xdut.xadc.vq) v(xdut.xadc.lv) v(xdut.xadc.out) v(xdut.xadc.rst_int)
@@ -26,7 +30,7 @@ save v(n0) v(n1) v(n2) v(n3) v(n4) v(xdut.xadc.vq) v(xdut.xadc.lv) v(xdut.xadc.o
 + v(xdut.xadc.sel21) v(xdut.xadc.sel22) v(xdut.xadc.sel23) v(xdut.xadc.sel24) v(xdut.xadc.sel25)
 + v(xdut.xadc.sel26) v(xdut.xadc.sel27) v(xdut.xadc.sel28) v(xdut.xadc.sel29) v(xdut.xadc.sel30)
 + v(xdut.xadc.sel31)
-tran 0.1u 290u 0 0.5u
+tran 0.1u 290u 0 30n
 
 * simulation cost: timepoints of the solver per clock period, from the coarse search to the end
 let counted = (time ge 65u) & (time le 285u)

@@ -15,11 +15,15 @@ rstart start_source start 10k
 
 xdut vdd 0 clk rst_n start n0 n1 n2 n3 n4 count0 count1 count2 count3 count4 count5 count6 done bitzoom
 
-.option method=gear reltol=1e-4
+* reltol 1e-5 and steps of at most 30 ns: with looser step control a Newton failure at an edge
+* that sets no breakpoint (a clock-chain cell, the start-up inverter) left NaN in the solution,
+* and no cut of the step recovered (kit issue 'Convergence issues in transient simulation with
+* switched HBT devices')
+.option method=gear reltol=1e-5
 .control
 set num_threads=1
 save v(done) v(n0) v(n1) v(n2) v(n3) v(n4) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(xdut.xadc.vq) i(vsupply)
-tran 0.1u 1.62m 0 0.5u
+tran 0.1u 1.62m 0 30n
 
 * result
 meas tran t_done when v(done)=0.6 rise=1
