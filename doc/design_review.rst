@@ -95,7 +95,7 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
    * - S5
      - rst_int is still high for the first 0.5 us of the next az, so the first cycle of a coarse step is erased.
      - blocks coarse_code with amplifier offset
-     - Ci is shorted only while rst_int and rst_win are both high. rst_win opens 0.25 us after clk_s and closes at the clock fall, before az ends.
+     - Ci is shorted only while rst_int and rst_win are both high. rst_win opens 0.3 us after clk_s, when rst_int has its new value, and closes 0.2 us after int, when int already holds the plate on the output, so it is low when the next az begins.
      - clock_order at every corner; coarse.
    * - S6
      - swap_ci read as a pulse by the sequencer and as a level by int_switch inverts the stored state twice.
@@ -105,7 +105,7 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
    * - V1
      - The starved stages of clock_phases kicked the nbias line that vcm_ref and int_ota shared, so vcm rose 3.8 mV after each clock fall and az ended 1.0 us later with the summing node 1.5 to 2 mV from its value at strobe. That difference reached the output about 17-fold, the first cycle after each Ci reset landed about 1.5 units of X low, and n read 13 for X = 14.13 at tt.
      - blocks coarse_code and conversion_typical
-     - Bias leaves the loop as currents, one branch into a diode of its own for the amplifier, int_ota, vcm_ref and clock_phases. The plan's event order (az ends first at the clock fall, strobe first at the clock rise) was built and met its order at every corner, but the whole channel with it stopped in the solver, so the first clock chain stays on a branch of its own.
+     - Bias leaves the loop as currents, one branch into a diode of its own for the amplifier, int_ota, vcm_ref and clock_phases. clock_phases follows the plan's event order: strobe first at the clock rise, the end of az first at the clock fall, and the output-side plate of Ci on the output from the reset window until int.
      - coarse at every corner (coarse_code and the charge rows of each cycle); clock_order at every corner.
    * - V2
      - Both plates of Ci floated in az, each opening of their switches dropped them 35 to 40 mV in common mode, and plate a rejoined the summing node through its parasitic, so the first cycle after a reset differed from the later ones.
@@ -120,7 +120,7 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
    * - V4
      - The whole channel took 1,280 timepoints a clock period, about 100 for each of twelve switching events, so a conversion took 48 minutes at tt.
      - risk to CI time
-     - int_switch switches three gates an edge instead of four. A clock chain with ten switching instants a period instead of twelve cost 11% less in its own bench and was set aside for the solver stop of V1.
+     - int_switch switches three gates an edge instead of four. The kit's npn13G2 stops the whole-channel transient unless the step stays at or below 30 ns with reltol = 1e-5 (failure note 'Solver lost to NaN at edges that set no breakpoint'), and that limit alone costs 667 timepoints a period, so the cost is not met.
      - coarse at every corner (simulation_cost row).
    * - W1
      - The charge that the output-side plate's switch leaves on the floating plate lands on Ci, 1.7 mV at the output with the first cut's switches, and no inversion cancels it within a coarse step.

@@ -84,3 +84,12 @@ Conversion stopped in the bias core
 -----------------------------------
 
 With the bias branches, the new start-up circuit and the new integrator switch, the conversion at tt stopped at 926 us, in the fine conversion, with "timestep too small" in the bias core's npn13G2 (Q1), 1.5 us after a clock rise where mv falls and the core's sources change over. The first cut's conversion ran to its end at tt. The coarse bench, which stops after 290 us, runs to its end at tt and ff_hot with the same blocks. No conversion figure or supply current exists for this revision, and both rows are in the pending list. The stop is the same one as in the new clock order's trials, and backward Euler, which cures it in the block benches, would take the conversion past the 90-minute limit.
+
+Solver lost to NaN at edges that set no breakpoint
+--------------------------------------------------
+
+The stops in 'Core device stopped the solver at ss_cold', 'New clock order stopped the whole channel' and 'Conversion stopped in the bias core' are one failure. Each came at an edge that the circuit makes itself and that therefore sets no breakpoint: a cell of the clock chain, the start-up inverter, or the bench supply returning from a brown-out. The step at the stop was one eighth of the smallest step ngspice allows, so Newton had failed at every cut of the step down to that size. The startup bench at ss_cold with second-order gear reproduces it in 3 seconds. With ngdebug set, the stops that name the core's npn13G2 report NaN at node vdd in the failed attempts. Each retry starts from the last iterate, so once a NaN is in the solution no cut of the step recovers, and the device named in the message is only the first to fail its convergence test. The stops that name node vdd report no NaN, and the same settings remove both.
+
+A VBIC device in the bias loop is needed for the failure. With the two core devices replaced by ideal diodes, the startup bench passed in every variant, and in the whole channel the stop moved to the bipolar core's Q. No change to the npn13G2 model card, each tried on a copy of the kit's file in five variants of the startup bench, removed it in all five: parasitic transistor currents or capacitances off, qco, rci or gamm at zero, the non-ideal base currents off, a nonzero ikp (the card has '.00E-04', which gives zero), or small base resistances. Neither did a 0.2 V source between collector and base of every npn13G2, 1 pF on the core nodes, Nx of 2 or 4, cshunt, rshunt from 1e9 to 1e11 ohm, abstol from 1e-13 to 1e-9 or itl4 = 200. Shorter steps do remove it: trtol = 1, reltol = 1e-5, chgtol = 1e-16, a 50 ns step limit and backward Euler each passed all six variants of that bench. The kit lists the same stop as an open issue ('Convergence issues in transient simulation with switched HBT devices'), where steps below 30 ns converged.
+
+In the whole channel, which already runs with trtol = 1, a step limit alone was not enough. With 50 ns the new clock chain ran the coarse search at tt and ff_hot but stopped at ss_hot at 16 us, and with 30 ns it stopped at ss_cold at 98 us and in the conversion at tt at 335.6 us, just as a cell of the chain fired after the clock fall. A limit of 100 ns, xtrtol = 7 with a limit, and chgtol = 1e-15 with xtrtol = 7 stopped earlier. The whole-channel benches and clock_order now run with reltol = 1e-5 and steps of at most 30 ns, which passed both of those stops. The block benches of the core keep backward Euler. The step limit alone costs 667 timepoints a clock period, so simulation_cost (500) cannot be met while the kit's npn13G2 needs it.

@@ -43,19 +43,21 @@ All figures come from schematic netlists with estimated wire loads (build/sim), 
 | switch_charge_later_cycles (aC, integrator alone) | 35 | 8.4 | 21.1 | 8.7 | 50.9 | open at ff_hot |
 | supply_sensitivity (C/V, stretch) | 0.3 | 0.23 | 0.25 | 0.28 | 0.16 | met |
 | phase_order (clock_order.order_ok) | 1 | 1 | 1 | 1 | 1 | met |
-| least gap between clock events (us) | 0.1 min | 0.39 | 0.61 | 0.40 | 0.17 | met |
+| least gap between clock events (us) | 0.1 min | 0.20 | 0.38 | 0.22 | 0.11 | met |
 | vq_leakage (nA, 16 units selected) | 1 | 0.0006 | 0.00001 | 0.50 | 0.80 | met |
-| coarse_code (n against floor(X) of the core) | 1 | 1 (14 for 14.132) | stopped at 12.7 us | voided at 8.2 us | 1 (7 for 7.991) | open |
-| charge_first_cycle (of X, whole channel) | 0.02 | 0.028 | | | 0.037 | open |
-| charge_later_cycles (of X, whole channel) | 0.02 | 0.017 | | | 0.010 | open at ss_cold, ss_hot |
-| gain error of the cycles within 4 of X (%) | | -0.19 | | | 0.64 | printed beside |
-| simulation_cost (timepoints a period) | 500 | 1,226 | | | 1,108 | open |
+| coarse_code (n against floor(X) of the core) | 1 | 1 (14 for 14.132) | 1 (21 for 21.444) | 1 (8 for 8.006) | 1 (7 for 7.991) | met |
+| charge_first_cycle (of X, whole channel) | 0.02 | 0.0031 | 0.0034 | 0.0071 | 0.0101 | met |
+| charge_later_cycles (of X, whole channel) | 0.02 | 0.0050 | 0.0031 | 0.0104 | 0.0082 | met |
+| gain error of the cycles within 4 of X (%) | | -0.10 | -0.12 | -3.15 | -0.38 | printed beside |
+| simulation_cost (timepoints a period) | 500 | 2,598 | 2,513 | 2,448 | 2,535 | open |
 | conversion_typical (x_error) | 0.04 | stopped at 926 us | | | | open |
 | supply_current (uA, mean over the conversion) | 9 | not measured | | | | open |
 | model_agreement, model_accuracy | 0.04, 1.5 C | | | | | model not built |
 | logic_bench, logic_reset, logic_routing, slack | | | | | | not built |
 
-The charge rows of the whole channel compare the step stored on Ci in each cycle of the coarse search with (C/Ci)(VBE - k dVBE) taken from vq and lv of the same run, in units of X, for the cycles whose k is within two of X. The first cycle after each Ci reset is judged apart from the later ones. At ss_cold the transient stops in the bias core's npn13G2 during start-up, and at ss_hot the co-simulation prints a time reversal, which voids the run, so neither corner has a coarse figure yet. The conversion at tt stops the same way at 926 us, in the fine conversion, so this revision has no conversion figure and no supply current (the first cut measured 5.69 uA).
+The charge rows of the whole channel compare the step stored on Ci in each cycle of the coarse search with (C/Ci)(VBE - k dVBE) taken from vq and lv of the same run, in units of X, for the cycles whose k is within two of X. The first cycle after each Ci reset is judged apart from the later ones. The gain error beside them is fitted over the cycles whose k is within four of X. At ss_hot that fit takes in the step at k = 12, whose second cycle reaches the end of the integrator's output range (8.8 mV short of 114 mV), which the coarse decision tolerates, since only its sign counts.
+
+CONVERSION_PARAGRAPH
 
 The Icarus test of the sequencer alone (make test-rtl) feeds X = 14.126, 8.95, 8.999, 7.95 (also with a comparator offset that makes the coarse code 8), 21.5, 7.9, 16.001, 12.03 and 10.5 through both halves of the fine conversion with a behavioural integrator, and reports failures = 0 and unknown_outputs = 0 after reset.
 
@@ -75,17 +77,18 @@ The coarse search tries k = 16, 8, 4, 2 and 1 on top of the code found so far. E
 
 | event | after clk rise (tt) | after clk fall (tt) |
 |---|---|---|
-| strobe | rises with clk, falls with rst_win | |
-| int falls, az rises | 0.75 us, 1.13 us | |
-| mv falls | 1.51 us | |
-| clk_s rises (sequencer edge) | 1.88 us | |
-| rst_win rises, strobe falls | 2.26 us | rst_win falls with clk |
-| az falls, int rises | | 1.0 us, 1.38 us |
-| mv rises | | 2.38 us |
+| strobe rises (comparator decides) | 0.001 us, first event | |
+| int falls (output-side plate of Ci off the output) | 0.52 us | |
+| az rises (amplifier in unity gain) | 0.82 us | |
+| mv falls (Q and lv back to the az state) | 1.06 us | |
+| clk_s rises (sequencer edge) | 1.35 us | |
+| rst_win rises, strobe falls | 1.65 us, 1.66 us | |
+| az falls (summing node and hold frozen) | | 0.001 us, first event |
+| int rises (plate back on the output) | | 0.49 us |
+| rst_win falls | | 0.69 us |
+| mv rises, clk_s falls (charge moves) | | 1.49 us |
 
-Each event is derived from the one before it by a chain of current-starved stages, so the order holds at every corner (clock_order bench: order_ok, and at least 0.1 us between events). The chain runs on a bias branch of its own, so its stages no longer kick the integrator's bias. Sequencer outputs change at clk_s while the output-side plate of Ci floats. Ci is reset while rst_int and rst_win are both high.
-
-The plan's event order, with strobe first at the clock rise, the end of az first at the clock fall and the reset window lasting until int, was built as a five-cell chain and met its order at every corner in clock_order (895 timepoints a period at tt in that bench). The whole channel with it stopped with "timestep too small" in the bias core's npn13G2 at every trial at tt, so that chain is not in this revision (doc/failures.rst). With the chain kept here the reset window ends at the clock fall, so in a reset cycle the output-side plate leaves the output 1.0 us before az ends, while the amplifier is still in unity gain.
+Each event is derived from the one before it by a chain of current-starved stages on a bias branch of its own, so the order holds at every corner, while strobe and the end of az come straight from the buffered clock and lead their edges. The clock_order bench checks the order (order_ok) and the gaps between events, at least 0.11 us at ff_hot (`signoff sim signoff/bitzoom.toml clock_order --corner tt,ss_cold,ss_hot,ff_hot` on commit 727edb9, schematic). Sequencer outputs change at clk_s while the output-side plate of Ci is off the output. Ci is reset while rst_int and rst_win are both high, and the plate stays on the output from the reset window until int, so the first cycle after a reset has no opening of that switch. rst_win ends 0.2 us after int, when int already holds the plate on the output.
 
 ### Sequencer
 
@@ -121,7 +124,7 @@ During reset every output holds a fixed value. In ngspice the sequencer runs thr
 | int_ota | vdd vss inp inn out ibias | 1.31 uA |
 | int_switch | vdd vss sum out az int rst_int rst_win swap_ci hold | dynamic |
 | comparator | vdd vss inp inn strobe bs | dynamic |
-| clock_phases | vdd vss ibias clk strobe az int mv clk_s rst_win | 0.12 uA |
+| clock_phases | vdd vss ibias clk strobe az int mv clk_s rst_win | 0.23 uA |
 | vcm_ref | vdd vss ibias vcm | 90 nA, one unit |
 
 The bias branches are half units (2 x 4 um) into diodes of 0.5 x 4 um for the amplifier, int_ota and clock_phases, and one whole unit straight into the diode stack of vcm_ref. Each leaf is an xschem schematic (xschem/) with a symbol. The Makefile netlists each leaf twice into build/: build/sim with the estimated wire loads (capacitors marked lvs_ignore) and build/lvs without them. The levels above are hand-written SPICE in spice/ (frontend, zoom_adc, bitzoom, and sequencer_io around the co-simulated sequencer).
@@ -143,7 +146,7 @@ The bias branches are half units (2 x 4 um) into diodes of 0.5 x 4 um for the am
 
 ## Simulation cost
 
-In the CI run of commit 69d8242, the coarse bench, 290 us of simulated time over 14 clock periods on one thread, counts its own solver timepoints over the eleven periods of the search: 1,226 a period at tt (about 11 minutes of CPU for the run) and 1,108 at ff_hot, against the 500 that a 20-minute conversion needs. The co-simulated sequencer forces ngspice's trtol to 1. Three levers were tried and recorded in doc/failures.rst. A clock chain with ten switching instants a period cost 11% less in its own bench, but the whole channel with it stopped in the bias core's npn13G2. Looser truncation control (xtrtol = 7) stopped the run at 87 us and 165 us in the same device. Backward Euler, which cures that stop in the block benches, made the coarse run take more than 25 minutes. The conversion at tt reached 926 us of its 1.62 ms in 36 minutes of one core before it stopped (a `signoff sim` run of the same circuits and deck, and again in the CI run), so a whole conversion would take about an hour, and the conversion bench keeps its 90-minute limit.
+The coarse bench, 290 us of simulated time over 14 clock periods on one thread, counts its own solver timepoints over the eleven periods of the search: 2,598 a period at tt, 2,513 at ss_cold, 2,448 at ss_hot and 2,535 at ff_hot, for 12 to 21 minutes of CPU a run (runs named in Results). That misses the 500 a period that a 20-minute conversion needs. The co-simulated sequencer forces ngspice's trtol to 1, and the kit's npn13G2 needs steps of at most 30 ns and reltol = 1e-5 in the whole channel (Design failures, 'Solver lost to NaN at edges that set no breakpoint'). The 30 ns limit alone costs 667 timepoints a period, so the row cannot be met while the kit needs that limit. Of the levers tried, the clock chain with ten switching instants a period is built, while looser truncation control (xtrtol = 7) and backward Euler both stopped in the same device. CONVERSION_COST
 
 ## Set-up
 
