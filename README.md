@@ -50,14 +50,14 @@ All figures come from schematic netlists with estimated wire loads (build/sim), 
 | charge_later_cycles (of X, whole channel) | 0.02 | 0.0050 | 0.0031 | 0.0104 | 0.0082 | met |
 | gain error of the cycles within 4 of X (%) | | -0.10 | -0.12 | -3.15 | -0.38 | printed beside |
 | simulation_cost (timepoints a period) | 500 | 2,598 | 2,513 | 2,448 | 2,535 | open |
-| conversion_typical (x_error) | 0.04 | stopped at 926 us | | | | open |
-| supply_current (uA, mean over the conversion) | 9 | not measured | | | | open |
+| conversion_typical (x_error) | 0.04 | 0.0082 (n = 14, count = 9, X = 14.1406 for 14.1324) | | | | met |
+| supply_current (uA, mean over the conversion) | 9 | 5.78 | | | | met |
 | model_agreement, model_accuracy | 0.04, 1.5 C | | | | | model not built |
 | logic_bench, logic_reset, logic_routing, slack | | | | | | not built |
 
 The charge rows of the whole channel compare the step stored on Ci in each cycle of the coarse search with (C/Ci)(VBE - k dVBE) taken from vq and lv of the same run, in units of X, for the cycles whose k is within two of X. The first cycle after each Ci reset is judged apart from the later ones. The gain error beside them is fitted over the cycles whose k is within four of X. At ss_hot that fit takes in the step at k = 12, whose second cycle reaches the end of the integrator's output range (8.8 mV short of 114 mV), which the coarse decision tolerates, since only its sign counts.
 
-CONVERSION_PARAGRAPH
+The conversion at tt runs the coarse search and both halves of the fine conversion to the end (1.55 ms) and reads n = 14 and count = 9, so X = 14.1406 against 14.1324 of the core's operating point (vbe 601.8 mV, dVBE 42.58 mV), an error of 0.0082, within the 1/64 step of the fine count. The first cut read 13.969, with its coarse code one low. The other corners' conversions come with the corners work.
 
 The Icarus test of the sequencer alone (make test-rtl) feeds X = 14.126, 8.95, 8.999, 7.95 (also with a comparator offset that makes the coarse code 8), 21.5, 7.9, 16.001, 12.03 and 10.5 through both halves of the fine conversion with a behavioural integrator, and reports failures = 0 and unknown_outputs = 0 after reset.
 
@@ -146,13 +146,13 @@ The bias branches are half units (2 x 4 um) into diodes of 0.5 x 4 um for the am
 
 ## Simulation cost
 
-The coarse bench, 290 us of simulated time over 14 clock periods on one thread, counts its own solver timepoints over the eleven periods of the search: 2,598 a period at tt, 2,513 at ss_cold, 2,448 at ss_hot and 2,535 at ff_hot, for 12 to 21 minutes of CPU a run (runs named in Results). That misses the 500 a period that a 20-minute conversion needs. The co-simulated sequencer forces ngspice's trtol to 1, and the kit's npn13G2 needs steps of at most 30 ns and reltol = 1e-5 in the whole channel (Design failures, 'Solver lost to NaN at edges that set no breakpoint'). The 30 ns limit alone costs 667 timepoints a period, so the row cannot be met while the kit needs that limit. Of the levers tried, the clock chain with ten switching instants a period is built, while looser truncation control (xtrtol = 7) and backward Euler both stopped in the same device. CONVERSION_COST
+The coarse bench, 290 us of simulated time over 14 clock periods on one thread, counts its own solver timepoints over the eleven periods of the search: 2,598 a period at tt, 2,513 at ss_cold, 2,448 at ss_hot and 2,535 at ff_hot, for 12 to 21 minutes of CPU a run (runs named in Results). That misses the 500 a period that a 20-minute conversion needs. The co-simulated sequencer forces ngspice's trtol to 1, and the kit's npn13G2 needs steps of at most 30 ns and reltol = 1e-5 in the whole channel (Design failures, 'Solver lost to NaN at edges that set no breakpoint'). The 30 ns limit alone costs 667 timepoints a period, so the row cannot be met while the kit needs that limit. Of the levers tried, the clock chain with ten switching instants a period is built, while looser truncation control (xtrtol = 7) and backward Euler both stopped in the same device. The conversion at tt took 76 minutes of one core, on a machine shared with a CI run, and the conversion bench has a 110-minute limit.
 
 ## Set-up
 
 The project needs xschem, ngspice 45 with d_cosim, Icarus Verilog, the IHP SG13G2 kit under $PDK_ROOT and `signoff`, the sign-off command of this workplace. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off; SIGNOFF OPEN means that every failing item is on the pending list.
 
-A typical conversion, which prints n, count, the converted X and X of the core operating point, takes about an hour of one core (this revision's run stopped at 926 us in the solver, see Results):
+A typical conversion, which prints n, count, the converted X and X of the core operating point, takes about 75 minutes of one core:
 
     make typical
 
