@@ -25,7 +25,7 @@ This revision is the first cut of the whole channel on transistors. Corners, mis
 
 ## Results
 
-All figures come from schematic netlists with estimated wire loads (build/sim), in the CI run of commit 69d8242 (`.ci/run` on a clean clone, 2026-12-20: `signoff run signoff/bitzoom.toml`, SIGNOFF OPEN, 2,251 s of wall time on 8 cores against the 120-minute limit). Runs that stopped or that signoff voided have no figure. No layout is drawn yet, and the model does not exist yet. Mismatch rows give the worst of 20 fixed-seed samples at each corner. Open rows are listed with their reasons in signoff/pending.
+All figures come from schematic netlists with estimated wire loads (build/sim), in the CI run of commit 5fa7df2 (`.ci/run` on a clean clone, 2026-12-20: `signoff run signoff/bitzoom.toml`, SIGNOFF OPEN, 4,758 s of wall time on 8 cores, most of it the conversion at tt). The clock_order figures of the clock phases table come from the `signoff sim` run named there. Runs that stopped or that signoff voided have no figure. No layout is drawn yet, and the model does not exist yet. Mismatch rows give the worst of 20 fixed-seed samples at each corner. Open rows are listed with their reasons in signoff/pending.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -146,7 +146,7 @@ The bias branches are half units (2 x 4 um) into diodes of 0.5 x 4 um for the am
 
 ## Simulation cost
 
-The coarse bench, 290 us of simulated time over 14 clock periods on one thread, counts its own solver timepoints over the eleven periods of the search: 2,598 a period at tt, 2,513 at ss_cold, 2,448 at ss_hot and 2,535 at ff_hot, for 12 to 21 minutes of CPU a run (runs named in Results). That misses the 500 a period that a 20-minute conversion needs. The co-simulated sequencer forces ngspice's trtol to 1, and the kit's npn13G2 needs steps of at most 30 ns and reltol = 1e-5 in the whole channel (Design failures, 'Solver lost to NaN at edges that set no breakpoint'). The 30 ns limit alone costs 667 timepoints a period, so the row cannot be met while the kit needs that limit. Of the levers tried, the clock chain with ten switching instants a period is built, while looser truncation control (xtrtol = 7) and backward Euler both stopped in the same device. The conversion at tt took 76 minutes of one core, on a machine shared with a CI run, and the conversion bench has a 110-minute limit.
+The coarse bench, 290 us of simulated time over 14 clock periods on one thread, counts its own solver timepoints over the eleven periods of the search: 2,598 a period at tt, 2,513 at ss_cold, 2,448 at ss_hot and 2,535 at ff_hot, for 12 to 21 minutes of one core a run (CI run named in Results). That misses the 500 a period that a 20-minute conversion needs. The co-simulated sequencer forces ngspice's trtol to 1, and the kit's npn13G2 needs steps of at most 30 ns and reltol = 1e-5 in the whole channel (Design failures, 'Solver lost to NaN at edges that set no breakpoint'). The 30 ns limit alone costs 667 timepoints a period, so the row cannot be met while the kit needs that limit. Of the levers tried, the clock chain with ten switching instants a period is built, while looser truncation control (xtrtol = 7) and backward Euler both stopped in the same device. In the same CI run the conversion at tt took about 79 minutes of one core, and the conversion bench has a 110-minute limit.
 
 ## Set-up
 
