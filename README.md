@@ -146,7 +146,7 @@ The bias branches are half units (2 x 4 um) into diodes of 0.5 x 4 um for the am
 
 ## Simulation cost
 
-The coarse bench, 290 us of simulated time over 14 clock periods on one thread, counts its own solver timepoints over the eleven periods of the search: 2,598 a period at tt, 2,513 at ss_cold, 2,448 at ss_hot and 2,535 at ff_hot, for 12 to 21 minutes of one core a run (CI run named in Results). That misses the 500 a period that a 20-minute conversion needs. The co-simulated sequencer forces ngspice's trtol to 1, and the kit's npn13G2 needs steps of at most 30 ns and reltol = 1e-5 in the whole channel (Design failures, 'Solver lost to NaN at edges that set no breakpoint'). The 30 ns limit alone costs 667 timepoints a period, so the row cannot be met while the kit needs that limit. Of the levers tried, the clock chain with ten switching instants a period is built, while looser truncation control (xtrtol = 7) and backward Euler both stopped in the same device. In the same CI run the conversion at tt took about 79 minutes of one core, and the conversion bench has a 110-minute limit.
+The coarse bench, 290 us of simulated time over 14 clock periods on one thread, counts its own solver timepoints over the eleven periods of the search: 2,598 a period at tt, 2,513 at ss_cold, 2,448 at ss_hot and 2,535 at ff_hot, for 14 to 24 minutes of one core a run in the CI run named in Results. That misses the 500 a period that a 20-minute conversion needs. The co-simulated sequencer forces ngspice's trtol to 1, and the kit's npn13G2 needs steps of at most 30 ns and reltol = 1e-5 in the whole channel (Design failures, 'Solver lost to NaN at edges that set no breakpoint'). The 30 ns limit alone costs 667 timepoints a period, so the row cannot be met while the kit needs that limit. Of the levers tried, the clock chain with ten switching instants a period is built, while looser truncation control (xtrtol = 7) and backward Euler both stopped in the same device. In the same CI run the conversion at tt took about 79 minutes of one core, and the conversion bench has a 110-minute limit.
 
 ## Set-up
 
