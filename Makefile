@@ -9,7 +9,7 @@ XSCHEM_SETTINGS := set top_is_subckt 1; set undo_type memory
 SIM_NETLISTS := $(LEAVES:%=build/sim/%.spice)
 LVS_NETLISTS := $(LEAVES:%=build/lvs/%.spice)
 
-.PHONY: all netlists rtl test test-rtl signoff typical clean
+.PHONY: all netlists rtl test test-rtl signoff typical corners mismatch mismatch-conversion clean
 
 all: netlists rtl
 
@@ -35,6 +35,16 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 
 typical: all
 	signoff sim signoff/bitzoom.toml conversion --corner tt --out build/typical
+
+# recorded runs, each hours of one core: the README keeps their results
+corners: all
+	signoff sim signoff/bitzoom.toml conversion --corner ss_cold,ss_hot,ff_hot -j 3 --out build/corners
+
+mismatch: all
+	signoff sim sweeps/mismatch.toml mismatch_coarse -j 4 --out build/mismatch
+
+mismatch-conversion: all
+	signoff sim sweeps/mismatch.toml mismatch_conversion --samples 1 --out build/mismatch_conversion
 
 test: all test-rtl signoff
 

@@ -18,7 +18,7 @@ xvcm vdd 0 ibias_vcm vcm vcm_ref
 xclock_diode ibias_clk ibias_clk 0 0 sg13_lv_nmos w=0.5u l=4u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * replica devices fed by a copy of the unit sources, with feed and collector currents measured
-xreplica vdd 0 vp one_fed five_fed r0 r1 r2 r3 r4 r5 rpark rbias rbias rbias rbias current_sources
+xreplica vdd 0 vp one_fed five_fed r0 r1 r2 r3 r4 r5 rpark rbias rbias rbias current_sources
 xrbias rbias rbias 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vfeed_one one_fed one 0
 vcollector_one one one_collector 0
@@ -34,7 +34,7 @@ xr4 r4 r4 0 0 npn13G2 selft=0
 xr5 r5 r5 0 0 npn13G2 selft=0
 xrpark rpark rpark 0 0 npn13G2 selft=0
 
-.option method=gear maxord=1 reltol=1e-4
+.include ../spice/solver.sp
 .control
 set num_threads=1
 let temps = vector(6)
@@ -53,7 +53,7 @@ while i < 6
   set temp = $&t
   let thermal = 1.380649e-23*(t + 273.15)/1.602177e-19
   save v(vq) i(vfeed_one) i(vcollector_one) i(vfeed_five) i(vcollector_five)
-  tran 0.1u 200u 0 1u
+  tran 0.1u 200u 0 30n
 
 * core held at I and then at 5I in each chop phase
   meas tran one_a avg v(vq) from=70u to=80u

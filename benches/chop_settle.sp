@@ -24,12 +24,12 @@ xota_diode ibias_ota ibias_ota 0 0 sg13_lv_nmos w=0.5u l=4u ng=1 m=1 as=0.17p ad
 xvcm vdd 0 ibias_vcm vcm vcm_ref
 xclock_diode ibias_clk ibias_clk 0 0 sg13_lv_nmos w=0.5u l=4u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-.option method=gear maxord=1 reltol=1e-5
+.include ../spice/solver.sp
 
 .control
 set num_threads=1
 save vp
-tran 10n 160u 0 0.1u
+tran 10n 160u 0 30n
 
 * vp 2 us after each edge against vp at the end of that phase
 meas tran early60 find v(vp) at=62u

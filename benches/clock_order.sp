@@ -1,9 +1,10 @@
 clock_phases event order, delays and simulation cost over two clock periods
 
 .param vdd=1.2
-* the step control of the whole-channel benches, with the trtol of 1 that the co-simulated
-* sequencer forces there, so that the cost figure stands for this block's share of a run
-.option method=gear reltol=1e-5 trtol=1
+.include ../spice/solver.sp
+* the trtol of 1 that the co-simulated sequencer forces in the whole channel, so that the cost
+* figure stands for this block's share of a run
+.option trtol=1
 
 * the supply of the whole-channel benches; through 10 ohm and no decoupling the transient stopped at ss_cold
 vsupply supply 0 {vdd}

@@ -1,25 +1,9 @@
 bitzoom whole channel: five-step coarse search and the charge of each cycle
 .include ../spice/bitzoom.sp
 
-* supply and stimulus
-vsupply supply 0 pwl(0 0 10u {vdd})
-rsupply supply vdd 0.1
-* supply decoupling; with 1 ohm and none the comparator edges stopped the transient
-cdecouple vdd 0 10p
-vclock clock_source 0 pulse(0 {vdd} 5u 5n 5n 10u 20u)
-rclock clock_source clk 1k
-vreset reset_source 0 pwl(0 0 40u 0 40.01u {vdd})
-rreset reset_source rst_n 10k
-vstart start_source 0 pwl(0 0 60u 0 60.01u {vdd} 100u {vdd} 100.01u 0)
-rstart start_source start 10k
+.include ../spice/channel_stimulus.sp
 
-xdut vdd 0 clk rst_n start n0 n1 n2 n3 n4 count0 count1 count2 count3 count4 count5 count6 done bitzoom
-
-* reltol 1e-5 and steps of at most 30 ns: with looser step control a Newton failure at an edge
-* that sets no breakpoint (a clock-chain cell, the start-up inverter) left NaN in the solution,
-* and no cut of the step recovered (kit issue 'Convergence issues in transient simulation with
-* switched HBT devices')
-.option method=gear reltol=1e-5
+.include ../spice/solver.sp
 .control
 set num_threads=1
 save v(n0) v(n1) v(n2) v(n3) v(n4) v(xdut.xadc.vq) v(xdut.xadc.lv) v(xdut.xadc.out) v(xdut.xadc.rst_int)
@@ -29,7 +13,7 @@ save v(n0) v(n1) v(n2) v(n3) v(n4) v(xdut.xadc.vq) v(xdut.xadc.lv) v(xdut.xadc.o
 + v(xdut.xadc.sel16) v(xdut.xadc.sel17) v(xdut.xadc.sel18) v(xdut.xadc.sel19) v(xdut.xadc.sel20)
 + v(xdut.xadc.sel21) v(xdut.xadc.sel22) v(xdut.xadc.sel23) v(xdut.xadc.sel24) v(xdut.xadc.sel25)
 + v(xdut.xadc.sel26) v(xdut.xadc.sel27) v(xdut.xadc.sel28) v(xdut.xadc.sel29) v(xdut.xadc.sel30)
-+ v(xdut.xadc.sel31)
++ v(xdut.xadc.sel31) v(xdut.xadc.hold) v(xdut.xadc.bs) v(xdut.xadc.sum) v(xdut.xadc.vcm)
 tran 0.1u 290u 0 30n
 
 * simulation cost: timepoints of the solver per clock period, from the coarse search to the end
@@ -121,6 +105,31 @@ while period <= 13
   let period = period + 1
 end
 let gain_error_pct = 100*(fit_cross/fit_square - 1)
+
+* comparator input at each coarse decision (out against the reference held at the end of az),
+* the decisions against its sign, and the integrator offset at the end of az
+let margin = 1
+let wrong = 0
+let offset_sum = 0
+let period = 3
+while period <= 12
+  let index_az = floor((5u + period*20u + 9.7u)/0.1u + 0.5)
+  let index_rise = floor((5u + (period + 1)*20u - 0.3u)/0.1u + 0.5)
+  let index_decided = floor((5u + (period + 1)*20u + 0.4u)/0.1u + 0.5)
+  let index_next_az = floor((5u + (period + 1)*20u + 9.7u)/0.1u + 0.5)
+  let offset_sum = offset_sum + v(xdut.xadc.sum)[index_az] - v(xdut.xadc.vcm)[index_az]
+  let step_ends = (v(xdut.xadc.rst_int)[index_next_az] gt 0.6) + (period eq 12)
+  if step_ends gt 0
+    let input = v(xdut.xadc.out)[index_rise] - v(xdut.xadc.hold)[index_rise]
+    let decision = v(xdut.xadc.bs)[index_decided] gt 0.6
+    let margin = (abs(input) lt margin)*abs(input) + (abs(input) ge margin)*margin
+    let wrong = wrong + (decision ne (input gt 0))
+    echo "decision after cycle $&period: comparator input = $&input V, bs = $&decision"
+  end
+  let period = period + 1
+end
+let decision_margin_mv = margin*1e3
+let integrator_offset_mv = offset_sum/10*1e3
 let first_cycle_error_x = abs(first_worst)
 let later_cycle_error_x = abs(later_worst)
 
@@ -137,5 +146,8 @@ if later_judged gt 0
 end
 echo "gain_error_pct = $&gain_error_pct"
 echo "timepoints_per_period = $&timepoints_per_period"
+echo "decision_margin_mv = $&decision_margin_mv"
+echo "decision_errors = $&wrong"
+echo "integrator_offset_mv = $&integrator_offset_mv"
 .endc
 .end

@@ -1,25 +1,9 @@
 bitzoom whole channel: coarse search and 64-cycle fine conversion
 .include ../spice/bitzoom.sp
 
-* supply and stimulus
-vsupply supply 0 pwl(0 0 10u {vdd})
-rsupply supply vdd 0.1
-* supply decoupling; with 1 ohm and none the comparator edges stopped the transient
-cdecouple vdd 0 10p
-vclock clock_source 0 pulse(0 {vdd} 5u 5n 5n 10u 20u)
-rclock clock_source clk 1k
-vreset reset_source 0 pwl(0 0 40u 0 40.01u {vdd})
-rreset reset_source rst_n 10k
-vstart start_source 0 pwl(0 0 60u 0 60.01u {vdd} 100u {vdd} 100.01u 0)
-rstart start_source start 10k
+.include ../spice/channel_stimulus.sp
 
-xdut vdd 0 clk rst_n start n0 n1 n2 n3 n4 count0 count1 count2 count3 count4 count5 count6 done bitzoom
-
-* reltol 1e-5 and steps of at most 30 ns: with looser step control a Newton failure at an edge
-* that sets no breakpoint (a clock-chain cell, the start-up inverter) left NaN in the solution,
-* and no cut of the step recovered (kit issue 'Convergence issues in transient simulation with
-* switched HBT devices')
-.option method=gear reltol=1e-5
+.include ../spice/solver.sp
 .control
 set num_threads=1
 save v(done) v(n0) v(n1) v(n2) v(n3) v(n4) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(xdut.xadc.vq) i(vsupply)

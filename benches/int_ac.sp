@@ -4,7 +4,7 @@ int_ac: loop gain of the integrator amplifier in az, its largest feedback factor
 * inn pin keeps the operating point. Ci is held across the closed az switch by the reset, as in a reset
 * az, so that no plate floats at the operating point.
 .param vdd=1.2
-.option method=gear reltol=1e-4
+.include ../spice/solver.sp
 vsup vsup 0 {vdd}
 rsup vsup vdd 0.1
 cdec vdd 0 10p

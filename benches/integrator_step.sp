@@ -1,7 +1,8 @@
 integrator_step: charge of each integration cycle after a Ci reset and in the cycles that follow
 .param vdd=1.2
+.include ../spice/solver.sp
 * trtol=1: without it the first trial of this bench stopped at a strobe edge
-.option method=gear reltol=1e-4 trtol=1
+.option trtol=1
 
 * supply through a small real resistance; with 10 pF of decoupling the transient stopped at strobe edges
 vsupply supply 0 {vdd}
@@ -63,7 +64,7 @@ xbuffer_swap swap_ci swap_source vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save out hold step_a step_b
-tran 10n 180u 0 50n
+tran 10n 180u 0 30n
 let finished = time[length(time)-1] ge 179.9u
 set saved_finished = "$&finished"
 linearize

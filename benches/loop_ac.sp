@@ -11,9 +11,9 @@ vchop chopsrc 0 0
 rchop chopsrc chop 1k
 
 xstartup vdd 0 vp startup
-xamp vdd 0 a b vpamp chop ibias_amp bias_amp
+xamp vdd 0 a b vpamp chop bias_amp
 xcore a b 0 bias_core
-xsources vdd 0 vp a b src0 src1 src2 src3 src4 src5 ipark ibias_amp ibias_ota ibias_vcm ibias_clk current_sources
+xsources vdd 0 vp a b src0 src1 src2 src3 src4 src5 ipark ibias_ota ibias_vcm ibias_clk current_sources
 vprobe vp vpamp dc 0 ac 0
 iprobe 0 vpamp dc 0 ac 0
 
@@ -35,7 +35,7 @@ xota_diode ibias_ota ibias_ota 0 0 sg13_lv_nmos w=0.5u l=4u ng=1 m=1 as=0.17p ad
 xvcm vdd 0 ibias_vcm vcm vcm_ref
 xclock_diode ibias_clk ibias_clk 0 0 sg13_lv_nmos w=0.5u l=4u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-.option method=gear maxord=1 reltol=1e-4
+.include ../spice/solver.sp
 
 .control
 set num_threads=1
@@ -44,7 +44,7 @@ foreach phase 0 1
     alter vchop dc = $vtopv
   end
   alter vhold dc = 0
-  tran 20n 80u 0 0.2u
+  tran 20n 80u 0 30n
   let vtop = v(vsupply)[length(v(vsupply)) - 1]
   set vtopv = "$&vtop"
   let vpend = v(vp)[length(v(vp)) - 1]

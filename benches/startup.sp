@@ -12,9 +12,9 @@ rchop chopsrc chop 1k
 vstartup_supply vdd vdd_startup 0
 xstartup vdd_startup 0 vp_startup startup
 vstartup_vp vp_startup vp 0
-xamp vdd 0 a b vp chop ibias_amp bias_amp
+xamp vdd 0 a b vp chop bias_amp
 xcore a b 0 bias_core
-xsources vdd 0 vp a b src0 src1 src2 src3 src4 src5 ipark ibias_amp ibias_ota ibias_vcm ibias_clk
+xsources vdd 0 vp a b src0 src1 src2 src3 src4 src5 ipark ibias_ota ibias_vcm ibias_clk
 + current_sources
 
 * 100 na drawn from vp before the last disturbance gives the amplifier transconductance at vp
@@ -33,12 +33,12 @@ xota_diode ibias_ota ibias_ota 0 0 sg13_lv_nmos w=0.5u l=4u ng=1 m=1 as=0.17p ad
 xvcm vdd 0 ibias_vcm vcm vcm_ref
 xclock_diode ibias_clk ibias_clk 0 0 sg13_lv_nmos w=0.5u l=4u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-.option method=gear maxord=1 reltol=1e-4
+.include ../spice/solver.sp
 
 .control
 set num_threads=1
 save vdd a b vp xcore.c1 xstartup.s xstartup.on vstartup_supply#branch vstartup_vp#branch
-tran 10n 460u 0 0.2u
+tran 10n 460u 0 30n
 
 * the drop across the core resistor is the ia branch current times a fixed r
 let vr = v(a) - v(xcore.c1)

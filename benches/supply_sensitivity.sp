@@ -18,7 +18,7 @@ xota_diode ibias_ota ibias_ota 0 0 sg13_lv_nmos w=0.5u l=4u ng=1 m=1 as=0.17p ad
 xvcm vdd 0 ibias_vcm vcm vcm_ref
 xclock_diode ibias_clk ibias_clk 0 0 sg13_lv_nmos w=0.5u l=4u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-.option method=gear maxord=1 reltol=1e-4
+.include ../spice/solver.sp
 .control
 set num_threads=1
 let corner_temp = $temp
@@ -41,7 +41,7 @@ while i < 4
     alterparam supply_level = 1.32
     reset
   end
-  tran 0.1u 200u 0 1u
+  tran 0.1u 200u 0 30n
   meas tran one_a avg v(vq) from=70u to=80u
   meas tran five_a avg v(vq) from=110u to=120u
   meas tran one_b avg v(vq) from=150u to=160u

@@ -50,7 +50,7 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
    * - R8
      - At ss_cold a 1.5 uA amplifier with 2 pF on vp reaches only 50 degrees, or 90 uV after 2 us.
      - blocks loop_phase_margin or amp_settling at ss_cold
-     - About 3 uA at typical with most of it in the second stage, a zero-nulling resistor, vp loaded by the unit sources only.
+     - About 3 uA at typical with most of it in the second stage, a zero-nulling resistor, vp loaded by the unit sources only. The amplifier is biased from an rhigh resistor of its own, because a branch of the loop carried the chop step of the loop current into its second stage.
      - loop_ac and chop_settle at ss_cold.
    * - R9
      - Beta is 245 at ss_hot, and the untrimmed base-current error is 0.084 C.
@@ -105,7 +105,7 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
    * - V1
      - The starved stages of clock_phases kicked the nbias line that vcm_ref and int_ota shared, so vcm rose 3.8 mV after each clock fall and az ended 1.0 us later with the summing node 1.5 to 2 mV from its value at strobe. That difference reached the output about 17-fold, the first cycle after each Ci reset landed about 1.5 units of X low, and n read 13 for X = 14.13 at tt.
      - blocks coarse_code and conversion_typical
-     - Bias leaves the loop as currents, one branch into a diode of its own for the amplifier, int_ota, vcm_ref and clock_phases. clock_phases follows the plan's event order: strobe first at the clock rise, the end of az first at the clock fall, and the output-side plate of Ci on the output from the reset window until int.
+     - Bias leaves the loop as currents, one branch into a diode of its own for int_ota, vcm_ref and clock_phases, and the amplifier has a bias resistor of its own (R8). clock_phases follows the plan's event order: strobe first at the clock rise, the end of az first at the clock fall, and the output-side plate of Ci on the output from the reset window until int.
      - coarse at every corner (coarse_code and the charge rows of each cycle); clock_order at every corner.
    * - V2
      - Both plates of Ci floated in az, each opening of their switches dropped them 35 to 40 mV in common mode, and plate a rejoined the summing node through its parasitic, so the first cycle after a reset differed from the later ones.

@@ -63,6 +63,11 @@ Loop phase margin at ff_hot after the bias branches
 
 With a bias branch of its own for the amplifier, the loop phase margin fell from 67.7 to 58.9 degrees at tt and from 61.3 to 51.9 degrees at ff_hot, below the 55 degree limit. The loop gain below 300 kHz was unchanged, but the phase at 3 MHz was 16 degrees lower. The cause is the path from vp through the amplifier's branch unit to its second-stage sink, which the first cut filtered with the gate load of every consumer on its shared nbias line. A capacitor on the new diode node or on the filtered gate line moved the margin by only a few degrees either way. The Miller capacitor is now 30 x 30 um (1.35 pF), which gives 71.6, 79.6, 74.5 and 63.2 degrees at tt, ss_cold, ss_hot and ff_hot. The chop settling got worse at the same change: the worst of 20 samples 2 us after a chop edge rose from 46.7, 125.9, 49.6 and 9.0 uV to 161, 425, 320 and 55 uV at tt, ss_cold, ss_hot and ff_hot. The Miller capacitor is not the main cause. With three samples at each corner, a 28 um or 26 um capacitor, with or without 0.15 to 0.3 pF on the branch diode, still left ss_cold above 300 uV, and 0.5 to 1 pF on the diode with the 30 um capacitor made ss_hot worse (about 590 uV). The second-stage sink follows the loop-current step of each chop phase through the amplifier's branch, which the shared line of the first cut filtered with the gate load of every consumer. amp_settling stays in the pending list with these figures.
 
+Chop step carried into the amplifier's own bias
+-----------------------------------------------
+
+The amplifier's tail and second-stage sink mirrored a branch of the loop, so every chop step of the loop current (about 2 Vos/(VT ln 5), up to 8 mV on vp) reached the second-stage sink too. More sink current pulls vp down and raises the loop current further, a positive path inside the loop. Filtered, it left a tail of microseconds after each chop edge, and unfiltered it cost phase margin ('Bias amplifier settling at ss_cold', 'Loop phase margin at ff_hot after the bias branches'). In a copy of the ss_cold sample that read 425 uV, a sink fed from a resistor of its own brought the error 2 us after a chop edge to 4.1 uV, and feeding the tail from the same diode gave 1.1 uV. The amplifier now takes no bias from vp. Its tail and second stage mirror a diode of six units fed from the supply through a 1.9 MOhm rhigh resistor, which follows the core resistor over the corners, so the amplifier draws 1.6, 2.9, 2.6 and 5.9 uA at ss_cold, tt, ss_hot and ff_hot (nominal devices, schematic, chop_settle decks of the run below). The branch unit and the 500 kOhm resistor in series with its diode are gone, and with the sink no longer tied to vp the slow ramp cannot latch the loop high.
+
 Core device stopped the solver at ss_cold
 -----------------------------------------
 
@@ -92,4 +97,4 @@ The stops in 'Core device stopped the solver at ss_cold', 'New clock order stopp
 
 A VBIC device in the bias loop is needed for the failure. With the two core devices replaced by ideal diodes, the startup bench passed in every variant, and in the whole channel the stop moved to the bipolar core's Q. No change to the npn13G2 model card, each tried on a copy of the kit's file in five variants of the startup bench, removed it in all five: parasitic transistor currents or capacitances off, qco, rci or gamm at zero, the non-ideal base currents off, a nonzero ikp (the card has '.00E-04', which gives zero), or small base resistances. Neither did a 0.2 V source between collector and base of every npn13G2, 1 pF on the core nodes, Nx of 2 or 4, cshunt, rshunt from 1e9 to 1e11 ohm, abstol from 1e-13 to 1e-9 or itl4 = 200. Shorter steps do remove it: trtol = 1, reltol = 1e-5, chgtol = 1e-16, a 50 ns step limit and backward Euler each passed all six variants of that bench. The kit lists the same stop as an open issue ('Convergence issues in transient simulation with switched HBT devices'), where steps below 30 ns converged.
 
-In the whole channel, which already runs with trtol = 1, a step limit alone was not enough. With 50 ns the new clock chain ran the coarse search at tt and ff_hot but stopped at ss_hot at 16 us, and with 30 ns it stopped at ss_cold at 98 us and in the conversion at tt at 335.6 us, just as a cell of the chain fired after the clock fall. A limit of 100 ns, xtrtol = 7 with a limit, and chgtol = 1e-15 with xtrtol = 7 stopped earlier. The whole-channel benches and clock_order now run with reltol = 1e-5 and steps of at most 30 ns, which passed both of those stops. The block benches of the core keep backward Euler. The step limit alone costs 667 timepoints a clock period, so simulation_cost (500) cannot be met while the kit's npn13G2 needs it.
+In the whole channel, which already runs with trtol = 1, a step limit alone was not enough. With 50 ns the new clock chain ran the coarse search at tt and ff_hot but stopped at ss_hot at 16 us, and with 30 ns it stopped at ss_cold at 98 us and in the conversion at tt at 335.6 us, just as a cell of the chain fired after the clock fall. A limit of 100 ns, xtrtol = 7 with a limit, and chgtol = 1e-15 with xtrtol = 7 stopped earlier. The whole-channel benches and clock_order now run with reltol = 1e-5 and steps of at most 30 ns, which passed both of those stops. Every bench now shares that setting from one include (spice/solver.sp), the block benches of the core included, which had run with backward Euler. With it every block bench ran to its end at the four corners. amp_settling read 4.5 uV at ss_cold against 7.7 uV with backward Euler, and the other figures moved by a few percent at most. The step limit alone costs 667 timepoints a clock period, so simulation_cost (500) cannot be met while the kit's npn13G2 needs it.

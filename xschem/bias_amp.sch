@@ -10,7 +10,6 @@ C {ipin.sym} -380 -660 0 0 {name=p3 lab=inp}
 C {ipin.sym} -380 -640 0 0 {name=p4 lab=inn}
 C {opin.sym} -360 -620 0 0 {name=p5 lab=out}
 C {ipin.sym} -380 -600 0 0 {name=p6 lab=chop}
-C {ipin.sym} -380 -580 0 0 {name=p7 lab=ibias}
 T {chopped two-stage miller ota: out rises when inp > inn} -380 -800 0 0 0.4 0.4 {}
 T {pair, cascodes and load sit between the choppers; only the second stage is outside} -380 -770 0 0 0.3 0.3 {}
 T {chop complement} -60 -680 0 0 0.2 0.2 {}
@@ -194,21 +193,9 @@ w=30e-6
 l=30e-6
 m=1
 spiceprefix=X}
-T {miller 1.35 pf, bottom plate on out: the bias branches of their own left less of the bias path in the loop, so the crossover came down for 55 degrees at ff_hot} 1240 -240 0 0 0.2 0.2 {}
+T {miller 1.35 pf, bottom plate on out: 64 degrees at ff_hot, where the crossover is highest} 1240 -240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 -270 0 0 {name=l123 lab=m}
 C {lab_pin.sym} 1200 -210 0 0 {name=l124 lab=out}
-C {sg13g2_pr/rhigh.sym} 1200 -100 0 0 {name=R2
-w=0.5e-6
-l=20e-6
-model=rhigh
-body=vss
-spiceprefix=X
-b=9
-m=1}
-T {650 kohm into the mirror gates: nbd follows vp through its unit, and this} 1240 -130 0 0 0.2 0.2 {}
-T {pole keeps that positive path out of the loop crossover} 1240 -110 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 -130 0 0 {name=l125 lab=nbd}
-C {lab_pin.sym} 1200 -70 0 0 {name=l126 lab=nbf}
 C {devices/capa.sym} 1500 -240 0 0 {name=C2 m=1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 1500 -270 0 0 {name=l127 lab=x}
 C {lab_pin.sym} 1500 -210 0 0 {name=l128 lab=vss}
@@ -224,21 +211,21 @@ C {lab_pin.sym} 1800 -210 0 0 {name=l134 lab=vss}
 C {devices/capa.sym} 1900 -240 0 0 {name=C6 m=1 value=3f lvs_ignore=open}
 C {lab_pin.sym} 1900 -270 0 0 {name=l135 lab=g2}
 C {lab_pin.sym} 1900 -210 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 40 0 0 {name=MND l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {diode of the amplifier branch, 0.5 x 4 um at half a unit: w = 1 um per unit in the mirrors} 1260 60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 10 0 1 {name=l140 lab=nbd}
-C {lab_pin.sym} 1180 40 0 0 {name=l141 lab=nbd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 40 0 0 {name=MND l=4u w=1u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {diode of six units at 1:1.5 to the tail and 1:3 to the second stage} 1260 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 10 0 1 {name=l140 lab=nbf}
+C {lab_pin.sym} 1180 40 0 0 {name=l141 lab=nbf}
 C {lab_pin.sym} 1220 70 0 1 {name=l142 lab=vss}
 C {lab_pin.sym} 1220 40 0 1 {name=l143 lab=vss}
-C {sg13g2_pr/rhigh.sym} 1000 40 0 0 {name=RL
+C {sg13g2_pr/rhigh.sym} 1000 40 0 0 {name=RB
 w=0.5e-6
-l=15e-6
+l=62e-6
 model=rhigh
 body=vss
 spiceprefix=X
 b=9
 m=1}
-T {500 kohm in series with the diode: 45 mv at half a unit, but it caps the branch near 1.5 ua while} 760 100 0 0 0.2 0.2 {}
-T {vp is pulled low, so the second-stage sink can never outrun the output pull-up and latch the loop high} 760 120 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1000 10 0 0 {name=l144 lab=ibias}
-C {lab_pin.sym} 1000 70 0 0 {name=l145 lab=nbd}
+T {1.9 mohm from the supply, 0.48 ua at 27 c: the amplifier takes no bias from vp, because a loop unit carried each chop step of the loop current} 760 100 0 0 0.2 0.2 {}
+T {into the second-stage sink, a positive path that left a tail of microseconds after every chop edge; rhigh follows the core resistor over corners} 760 120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 10 0 0 {name=l144 lab=vdd}
+C {lab_pin.sym} 1000 70 0 0 {name=l145 lab=nbf}

@@ -16,14 +16,12 @@ B 5 -102.5 -42.5 -97.5 -37.5 {name=inp dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=inn dir=in}
 B 5 97.5 -2.5 102.5 2.5 {name=out dir=out}
 B 5 -42.5 97.5 -37.5 102.5 {name=chop dir=in}
-B 5 37.5 97.5 42.5 102.5 {name=ibias dir=in}
 L 4 0 -100 0 -40 {}
 L 4 0 40 0 100 {}
 L 4 -100 -40 -80 -40 {}
 L 4 -100 40 -80 40 {}
 L 4 80 0 100 0 {}
 L 4 -40 60 -40 100 {}
-L 4 40 20 40 100 {}
 T {+} -70 -50 0 0 0.3 0.3 {}
 T {-} -70 30 0 0 0.3 0.3 {}
 T {@symname} 20 -80 0 0 0.3 0.3 {}

@@ -16,7 +16,6 @@ C {iopin.sym} -360 -240 0 0 {name=p9 lab=src3}
 C {iopin.sym} -360 -220 0 0 {name=p10 lab=src4}
 C {iopin.sym} -360 -200 0 0 {name=p11 lab=src5}
 C {iopin.sym} -360 -180 0 0 {name=p12 lab=ipark}
-C {iopin.sym} -360 -160 0 0 {name=p13 lab=ibias_amp}
 C {iopin.sym} -360 -140 0 0 {name=p14 lab=ibias_ota}
 C {iopin.sym} -360 -120 0 0 {name=p15 lab=ibias_vcm}
 C {iopin.sym} -360 -100 0 0 {name=p16 lab=ibias_clk}
@@ -89,12 +88,7 @@ C {lab_pin.sym} 1460 -170 0 1 {name=l51 lab=ipark}
 C {lab_pin.sym} 1460 -200 0 1 {name=l52 lab=vdd}
 T {bias leaves as currents, one branch per consumer group, each into a diode of its own:} 1540 -320 0 0 0.2 0.2 {}
 T {no clocked block shares a gate line with the loop or the integrator} 1540 -300 0 0 0.2 0.2 {}
-T {half units, 2 x 4 um, keep the gate load on vp near 15.5 units} 1540 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -200 0 0 {name=MBA l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1580 -230 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 1540 -200 0 0 {name=l54 lab=vp}
-C {lab_pin.sym} 1580 -170 0 1 {name=l55 lab=ibias_amp}
-C {lab_pin.sym} 1580 -200 0 1 {name=l56 lab=vdd}
+T {half units, 2 x 4 um, keep the gate load on vp near 15 units} 1540 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -200 0 0 {name=MBO l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1700 -230 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 1660 -200 0 0 {name=l58 lab=vp}

@@ -23,7 +23,6 @@ B 5 97.5 -22.5 102.5 -17.5 {name=src3 dir=inout}
 B 5 97.5 -2.5 102.5 2.5 {name=src4 dir=inout}
 B 5 97.5 17.5 102.5 22.5 {name=src5 dir=inout}
 B 5 97.5 57.5 102.5 62.5 {name=ipark dir=inout}
-B 5 97.5 77.5 102.5 82.5 {name=ibias_amp dir=inout}
 B 5 97.5 97.5 102.5 102.5 {name=ibias_ota dir=inout}
 B 5 97.5 117.5 102.5 122.5 {name=ibias_vcm dir=inout}
 B 5 97.5 137.5 102.5 142.5 {name=ibias_clk dir=inout}

@@ -9,7 +9,7 @@ This revision is the first cut of the whole channel on transistors. Corners, mis
 ```
             +-----------+  vp  +------------------+  src0..5  +--------------+  vq
   startup ->| bias_amp  |----->| current_sources  |---------->| bipolar_core |------+-----------+
-            | (chopped) |      | 17 PMOS units    |  ipark    | Q, dump,     |      |           |
+            | (chopped) |      | 16 PMOS units    |  ipark    | Q, dump,     |      |           |
             +-----------+      +------------------+---------->| park diode   |--vpark      lv_switch
                ^ a, b               | ia, ib5, ibias_*        +--------------+      |           | lv
                +---- bias_core <----+                               ^ dem, inv, mv  v           v
@@ -63,7 +63,7 @@ The Icarus test of the sequencer alone (make test-rtl) feeds X = 14.126, 8.95, 8
 
 ## Operation
 
-The bias loop forces I R = VBE(5I) - VBE(I) across an rhigh resistor of 470 kOhm, so the unit current is PTAT and about 90 nA at 27 C. The bias amplifier is a two-stage Miller amplifier with an NMOS input pair. Its input chopper of transmission gates and its output chopper, which swaps the diode-connected side of the mirror load, enclose both the pair and the load, so the offset of both is modulated and averages out over the two chop phases. The chopper changes phase once every clock period. Bias leaves the loop as currents, one unit or half unit for each consumer group into a diode of its own: the amplifier (through a 500 kOhm resistor that caps the branch while vp is pulled low), int_ota, vcm_ref and clock_phases. No clocked block shares a gate line with the loop or the integrator.
+The bias loop forces I R = VBE(5I) - VBE(I) across an rhigh resistor of 470 kOhm, so the unit current is PTAT and about 90 nA at 27 C. The bias amplifier is a two-stage Miller amplifier with an NMOS input pair. Its input chopper of transmission gates and its output chopper, which swaps the diode-connected side of the mirror load, enclose both the pair and the load, so the offset of both is modulated and averages out over the two chop phases. The chopper changes phase once every clock period. Bias leaves the loop as currents, one unit or half unit for each consumer group into a diode of its own: int_ota, vcm_ref and clock_phases. No clocked block shares a gate line with the loop or the integrator. The amplifier itself takes no bias from the loop. Its tail and second stage mirror a diode fed from the supply through a 1.9 MOhm rhigh resistor, because a branch of the loop carried each chop step of the loop current into the second-stage sink and left a tail of microseconds after every chop edge (Design failures, 'Chop step carried into the amplifier's own bias'). The rhigh resistor follows the core resistor over the corners, so the amplifier's current stays close to the share of the loop current that it had.
 
 The start-up circuit compares one unit of loop current with a sink of four thick-oxide devices whose gates sit on the supply, so zero loop current always reads as off, and then pulls vp down. It holds no state that only a running loop can clear, so it restarts the loop after a dip, a brown-out or a slow ramp of the supply as well as at power-up.
 
@@ -115,9 +115,9 @@ During reset every output holds a fixed value. In ngspice the sequencer runs thr
 | leaf | ports | current at tt |
 |---|---|---|
 | startup | vdd vss vp | 28 nA, its sink |
-| bias_amp | vdd vss inp inn out chop ibias | 2.7 uA |
+| bias_amp | vdd vss inp inn out chop | 3.0 uA, from its own resistor |
 | bias_core | a b vss | from the sources |
-| current_sources | vdd vss vp ia ib5 src0..src5 ipark ibias_amp ibias_ota ibias_vcm ibias_clk | 14 units and 3 half units of 90 nA |
+| current_sources | vdd vss vp ia ib5 src0..src5 ipark ibias_ota ibias_vcm ibias_clk | 14 units and 2 half units of 90 nA |
 | bipolar_core | vdd vss src0..src5 dem0..dem5 inv mv vq vpark | from the sources |
 | lv_switch | vdd vss vq mv inv lv | dynamic |
 | cap_array | vdd vss sum vq vpark lv sel1..sel31 | dynamic |
@@ -127,7 +127,7 @@ During reset every output holds a fixed value. In ngspice the sequencer runs thr
 | clock_phases | vdd vss ibias clk strobe az int mv clk_s rst_win | 0.23 uA |
 | vcm_ref | vdd vss ibias vcm | 90 nA, one unit |
 
-The bias branches are half units (2 x 4 um) into diodes of 0.5 x 4 um for the amplifier, int_ota and clock_phases, and one whole unit straight into the diode stack of vcm_ref. Each leaf is an xschem schematic (xschem/) with a symbol. The Makefile netlists each leaf twice into build/: build/sim with the estimated wire loads (capacitors marked lvs_ignore) and build/lvs without them. The levels above are hand-written SPICE in spice/ (frontend, zoom_adc, bitzoom, and sequencer_io around the co-simulated sequencer).
+The bias branches are half units (2 x 4 um) into diodes of 0.5 x 4 um for int_ota and clock_phases, and one whole unit straight into the diode stack of vcm_ref. Each leaf is an xschem schematic (xschem/) with a symbol. The Makefile netlists each leaf twice into build/: build/sim with the estimated wire loads (capacitors marked lvs_ignore) and build/lvs without them. The levels above are hand-written SPICE in spice/ (frontend, zoom_adc, bitzoom, and sequencer_io around the co-simulated sequencer).
 
 ## Departures from the plan
 
@@ -137,7 +137,7 @@ The bias branches are half units (2 x 4 um) into diodes of 0.5 x 4 um for the am
 | clock_phases, int_switch | no reset window | rst_win output and input | Ci is reset only while rst_int and rst_win are high (review case S5) |
 | fine restart | after 16 equal decisions | after a complete run whose count is 0, 1, 63 or 64 | review cases S1 and S3 |
 | count | 0 to 64 | 0 to 63 | the first fine cycle after a Ci reset uses d = 0 |
-| bias amplifier | plain two-stage, 1 pF | cascoded input pair and second-stage sink, filtered branch, 1.35 pF Miller capacitor | offset of the unchopped second stage, and phase margin at ff_hot with the branch of its own |
+| bias amplifier | plain two-stage, 1 pF, biased by a branch of the loop | cascoded input pair and second-stage sink, 1.35 pF Miller capacitor, biased from the supply through an rhigh resistor of its own | offset of the unchopped second stage, and settling after each chop edge, which a branch of the loop spoiled by carrying the chop step into the second stage |
 | npn13G2 | self-heating on | selft = 0 | the solver stalls near zero current and when cold, and the heating is a few mK |
 | comparator | StrongARM | double-tail latch with sampling capacitors | StrongARM decisions on 0.3 mV depended on the time step |
 | vcm | about 0.6 V | 0.46 to 0.50 V, one diode and an rhigh drop | a flat level over corners, and NMOS-only switches on sum and hold |
