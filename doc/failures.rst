@@ -68,6 +68,11 @@ Chop step carried into the amplifier's own bias
 
 The amplifier's tail and second-stage sink mirrored a branch of the loop, so every chop step of the loop current (about 2 Vos/(VT ln 5), up to 8 mV on vp) reached the second-stage sink too. More sink current pulls vp down and raises the loop current further, a positive path inside the loop. Filtered, it left a tail of microseconds after each chop edge, and unfiltered it cost phase margin ('Bias amplifier settling at ss_cold', 'Loop phase margin at ff_hot after the bias branches'). In a copy of the ss_cold sample that read 425 uV, a sink fed from a resistor of its own brought the error 2 us after a chop edge to 4.1 uV, and feeding the tail from the same diode gave 1.1 uV. The amplifier now takes no bias from vp. Its tail and second stage mirror a diode of six units fed from the supply through a 1.9 MOhm rhigh resistor, which follows the core resistor over the corners, so the amplifier draws 1.6, 2.9, 2.6 and 5.9 uA at ss_cold, tt, ss_hot and ff_hot (nominal devices, schematic, chop_settle decks of the run below). The branch unit and the 500 kOhm resistor in series with its diode are gone, and with the sink no longer tied to vp the slow ramp cannot latch the loop high.
 
+Start-up circuit stayed on at fast, cold and high supply
+--------------------------------------------------------
+
+A run of the startup bench at ff MOS, 1.32 V and -40 C with slow passives, a crossing of the specification's ranges outside the locked corners, left the start-up circuit on after the loop had started. Its sink of four thick-oxide devices with their gates on the supply draws most there (51 nA), while the loop current is at its least (about 48 nA a unit with the slow rhigh, cold), so the copy of one loop unit never outpulled the sink. The pull-down then fought the amplifier for vp with 4.6 uA, and startup_error read 388 uV against 10 (8,278 uV with the amplifier of the previous revision, and 2.38 C/V of supply sensitivity at ff, -40 C, slow passives, whose 1.32 V leg is the same case). The copy is now four units wide, so the circuit trips at 0.06 to 0.27 of the loop current over the corners, and the same run gives 0.0007 uV. That crossing is kept as a row of its own in signoff/crossed.toml.
+
 Core device stopped the solver at ss_cold
 -----------------------------------------
 

@@ -9,12 +9,12 @@ C {ipin.sym} -380 -280 0 0 {name=p2 lab=vss}
 C {iopin.sym} -360 -260 0 0 {name=p3 lab=vp}
 T {a copy of the loop current against a sink that needs no loop: zero loop current always reads as off} -380 -420 0 0 0.3 0.3 {}
 T {no capacitor holds the state, so a dip, a brown-out or a slow ramp restarts the loop} -380 -390 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MS l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MS l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=vp}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=s}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vdd}
-T {same w/l as a loop unit: one unit of loop current, 4 ff on vp} -60 -300 0 0 0.2 0.2 {}
+T {four units of loop current by w/l, 16 ff on vp: one unit alone lost to the sink at ff, 1.32 v, -40 c} -60 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -80 0 0 {name=MK1 l=40u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -110 0 1 {name=l5 lab=s}
 C {lab_pin.sym} -20 -80 0 0 {name=l6 lab=vdd}
@@ -36,7 +36,7 @@ C {lab_pin.sym} -20 280 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 20 310 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 20 280 0 1 {name=l20 lab=vss}
 T {sink: four thick-oxide 0.3 x 40 um in series, gates on vdd:} 60 -110 0 0 0.2 0.2 {}
-T {11 na at ss_cold to 49 na at ff_hot, 28 na at tt: trips at 0.2 to 0.3 of the loop current} 60 -90 0 0 0.2 0.2 {}
+T {11 na at ss_cold, 28 na at tt, 51 na at ff, 1.32 v, -40 c: trips at 0.06 to 0.27 of the loop current} 60 -90 0 0 0.2 0.2 {}
 T {once the loop runs this is the whole static current} 60 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MIP l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 -230 0 1 {name=l21 lab=vdd}
