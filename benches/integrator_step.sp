@@ -31,33 +31,35 @@ xunits_b sum plate_b cap_cmim w=6u l=6u m=4
 xunits_park sum vpark cap_cmim w=6u l=6u m=24
 vpark vpark 0 0.7
 
-* left plates: 20 mV steps 1 us after int rises, back 0.25 us after az rises; group a moves in every
-* cycle, group b as well where k = 8; out stays within 80 mV of the summing node, where int_ota keeps its gain
-vstep_a step_a 0 pwl(0 0.7 11.5u 0.7 11.505u 0.72 20.85u 0.72 20.855u 0.7 31.5u 0.7 31.505u 0.68
-+ 40.85u 0.68 40.855u 0.7 51.5u 0.7 51.505u 0.68 60.85u 0.68 60.855u 0.7 71.5u 0.7 71.505u 0.72
-+ 80.85u 0.72 80.855u 0.7 91.5u 0.7 91.505u 0.72 100.85u 0.72 100.855u 0.7 111.5u 0.7 111.505u 0.68
-+ 120.85u 0.68 120.855u 0.7 131.5u 0.7 131.505u 0.68 140.85u 0.68 140.855u 0.7 151.5u 0.7 151.505u 0.68
-+ 160.85u 0.68 160.855u 0.7 171.5u 0.7 171.505u 0.68)
-vstep_b step_b 0 pwl(0 0.7 31.5u 0.7 31.505u 0.68 40.85u 0.68 40.855u 0.7 71.5u 0.7 71.505u 0.72
-+ 80.85u 0.72 80.855u 0.7 91.5u 0.7 91.505u 0.72 100.85u 0.72 100.855u 0.7 131.5u 0.7 131.505u 0.68
-+ 140.85u 0.68 140.855u 0.7 171.5u 0.7 171.505u 0.68)
+* left plates: 20 mV steps 3.5 us after the clock falls, inside int at every corner, and back 2 us
+* after it rises, inside az; group a moves in every cycle, group b as well where k = 8; out stays
+* within 80 mV of the summing node, where int_ota keeps its gain
+vstep_a step_a 0 pwl(0 0.7 13.5u 0.7 13.505u 0.72 22u 0.72 22.005u 0.7 33.5u 0.7 33.505u 0.68
++ 42u 0.68 42.005u 0.7 53.5u 0.7 53.505u 0.68 62u 0.68 62.005u 0.7 73.5u 0.7 73.505u 0.72
++ 82u 0.72 82.005u 0.7 93.5u 0.7 93.505u 0.72 102u 0.72 102.005u 0.7 113.5u 0.7 113.505u 0.68
++ 122u 0.68 122.005u 0.7 133.5u 0.7 133.505u 0.68 142u 0.68 142.005u 0.7 153.5u 0.7 153.505u 0.68
++ 162u 0.68 162.005u 0.7 173.5u 0.7 173.505u 0.68)
+vstep_b step_b 0 pwl(0 0.7 33.5u 0.7 33.505u 0.68 42u 0.68 42.005u 0.7 73.5u 0.7 73.505u 0.72
++ 82u 0.72 82.005u 0.7 93.5u 0.7 93.505u 0.72 102u 0.72 102.005u 0.7 133.5u 0.7 133.505u 0.68
++ 142u 0.68 142.005u 0.7 173.5u 0.7 173.505u 0.68)
 rstep_a step_a plate_a 2k
 rstep_b step_b plate_b 2k
 
-* logic through kit buffers, period 20 us from a clock rise at 0: strobe at the rise until the reset
-* window opens, int falls 0.5 us after the rise and az rises 0.1 us later, sequencer lines change at
-* 1.1 us, rst_win from 1.35 us; at the fall az falls first, int rises 0.5 us later and rst_win after it.
+* phases from clock_phases on a half unit, as in the whole channel: the charge left on Ci depends on
+* how long out settles between strobe and the plate's opening, 0.26 us at ff_hot and 0.95 us at ss_cold
+fclock 0 ibias_clock vunit 0.5
+vclock clock_source 0 pulse({vdd} 0 10u 5n 5n 10u 20u)
+rclock clock_source clk 1k
+xclock vdd 0 ibias_clock clk strobe az int mv clk_s rst_win clock_phases
+* loads of the absent stages
+cmv mv 0 40f
+cclk_s clk_s 0 5f
+
+* sequencer lines through kit buffers, period 20 us from a clock rise at 0: rst_int changes 5 us after
+* the clock falls, where rst_win is low at every corner, and swap_ci 2.5 us after it rises, inside az.
 * Ci resets in periods 0 and 4, swap_ci is 1 from period 4 and returns to 0 without a reset in period 8.
-vstrobe strobe_source 0 pulse(0 {vdd} 20u 5n 5n 1.245u 20u)
-vint int_source 0 pulse(0 {vdd} 10.5u 5n 5n 9.995u 20u)
-vaz az_source 0 pulse({vdd} 0 10u 5n 5n 10.595u 20u)
-vwindow window_source 0 pulse({vdd} 0 10.6u 5n 5n 10.745u 20u)
-vreset reset_source 0 pwl(0 {vdd} 21.1u {vdd} 21.105u 0 81.1u 0 81.105u {vdd} 101.1u {vdd} 101.105u 0)
-vswap swap_source 0 pwl(0 0 81.1u 0 81.105u {vdd} 161.1u {vdd} 161.105u 0)
-xbuffer_strobe strobe strobe_source vdd 0 sg13g2_buf_1
-xbuffer_int int int_source vdd 0 sg13g2_buf_1
-xbuffer_az az az_source vdd 0 sg13g2_buf_1
-xbuffer_window rst_win window_source vdd 0 sg13g2_buf_1
+vreset reset_source 0 pwl(0 {vdd} 15u {vdd} 15.005u 0 75u 0 75.005u {vdd} 95u {vdd} 95.005u 0)
+vswap swap_source 0 pwl(0 0 82.5u 0 82.505u {vdd} 162.5u {vdd} 162.505u 0)
 xbuffer_reset rst_int reset_source vdd 0 sg13g2_buf_1
 xbuffer_swap swap_ci swap_source vdd 0 sg13g2_buf_1
 

@@ -40,8 +40,8 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
    * - R6
      - An lv ground switch off at VGS = 0 on the 1x node leaks 0.25 to 15 nA at 125 C.
      - blocks model_agreement at the hot corners
-     - Every off switch on vq, vpark, lv, the summing node and Ci sees a negative VGS. The lv ground switch is thick-oxide and the switch from vq to lv is a PMOS alone.
-     - leakage (vq_leakage row, 0.80 nA at ff_hot) and coarse at every corner.
+     - Every off switch on vq, vpark, lv, the summing node and Ci sees a negative VGS. The lv ground switch is thick-oxide and the switch from vq to lv is a PMOS alone. The wells of the array's PMOS switches sit on vpark, since a p+ edge in a well at vdd leaks into vq whatever its gate (W2).
+     - leakage at every corner (vq_leakage_i and vq_leakage_5i rows) and coarse at every corner.
    * - R7
      - Inverting the polarity at cycle 32 with the integrator state kept doubles the quantization step (0.031 of X).
      - blocks conversion_typical near integer X
@@ -130,8 +130,8 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
    * - W2
      - A leak into vq in the I state costs 0.028 of X per nA at ff_hot, and the lv ground switch is off exactly then, so the 1 nA budget holds only in the 5I state.
      - degrades the accuracy margin
-     - Below 0.2 nA in the I state at ff_hot, with the model carrying what remains.
-     - Not built: the leakage bench by state comes with the corners.
+     - Below 0.2 nA in the I state at ff_hot, with the model carrying what remains. The array's switch wells sit on vpark and the lv ground switch is a 0.3 x 1 um thick-oxide device, which brought the I-state leak from 0.77 to 0.090 nA at ff_hot.
+     - leakage by state at every corner (vq_leakage_i, at most 0.2 nA, and vq_leakage_5i, at most 1 nA).
    * - W3
      - 600 timepoints a period still give 22.5 minutes a conversion, and CI runs five transistor conversions.
      - risk to the CI limit

@@ -6,7 +6,7 @@ Each failure met while building the channel, with its cause and the fix. Figures
 Leakage of the array switches into vq
 -------------------------------------
 
-The first capacitor array used 0.3 um PMOS switches. The leakage bench at ff_hot (16 of 31 units selected, vq held at 0.45 V) drew 1.73 nA from vq, against the 1 nA budget. Setting the junction areas to almost zero did not change the figure, so the cause is gate-induced drain leakage of the off switches (gate at 1.32 V, drain at 0.45 V), about 27 pA per 0.3 um of width, and not junction leakage. The switches are now 0.15 um wide, the kit minimum, and the same run gives 0.80 nA. Their on resistance still charges a unit in well under 1 us.
+The first capacitor array used 0.3 um PMOS switches. The leakage bench at ff_hot (16 of 31 units selected, vq held at 0.45 V) drew 1.73 nA from vq, against the 1 nA budget. Setting the junction areas to almost zero did not change the figure, which was then put down to gate-induced drain leakage of the off switches, about 27 pA per 0.3 um of width. The switches are now 0.15 um wide, the kit minimum, and the same run gives 0.80 nA. The bench by state later showed that the current does not follow the gate voltage either ('Leakage into vq in the I state'). Their on resistance still charges a unit in well under 1 us.
 
 No operating point for the whole channel
 ----------------------------------------
@@ -72,6 +72,16 @@ Start-up circuit stayed on at fast, cold and high supply
 --------------------------------------------------------
 
 A run of the startup bench at ff MOS, 1.32 V and -40 C with slow passives, a crossing of the specification's ranges outside the locked corners, left the start-up circuit on after the loop had started. Its sink of four thick-oxide devices with their gates on the supply draws most there (51 nA), while the loop current is at its least (about 48 nA a unit with the slow rhigh, cold), so the copy of one loop unit never outpulled the sink. The pull-down then fought the amplifier for vp with 4.6 uA, and startup_error read 388 uV against 10 (8,278 uV with the amplifier of the previous revision, and 2.38 C/V of supply sensitivity at ff, -40 C, slow passives, whose 1.32 V leg is the same case). The copy is now four units wide, so the circuit trips at 0.06 to 0.27 of the loop current over the corners, and the same run gives 0.0007 uV. That crossing is kept as a row of its own in signoff/crossed.toml.
+
+Switch charge in the later cycles at ff_hot
+-------------------------------------------
+
+integrator_step read 51 aC at ff_hot against 35. The leak onto the floating plate, mostly gate tunnelling in the closed dummy (0.9 to 2.4 pA), accounts for only 3 to 26 aC of that. The larger terms are the dummy's over-compensation at the opening (+54 to +68 aC) and the strobe kick of the comparator, still settling on out when the plate opens. The bench opened the plate 0.5 us after strobe at every corner, while clock_phases opens it 0.26 us after strobe at ff_hot and 0.95 us at ss_cold, so the kick left on Ci was -22 aC in the bench against -70 aC in the channel at ff_hot. The whole channel confirmed the sign: its later-cycle errors at ff_hot were all negative (down to -0.0082 of X), while the bench read positive. integrator_step now takes its phases from clock_phases, and the output-side switches are 0.245 um instead of 0.26 um, which gives 21, 23, 9 and 23 aC at tt, ss_cold, ss_hot and ff_hot, and 0.0035 of X for the later cycles of the coarse run at ff_hot. On the old bench the new switch read 65.8 aC at ff_hot, and no width met both ff_hot and ss_cold there (0.30 um gave 36 and 45 aC).
+
+Leakage into vq in the I state
+------------------------------
+
+With lv on vq and its ground switch off, the leakage bench drew 0.77 nA from vq at ff_hot against 0.2 nA. The terminal currents showed no channel leakage from an off switch. Each p+ edge of an lv PMOS switch on the vq network put about 12 pA into vq from its n-well at vdd, whether the switch was on or off, and 16 selected units carry 63 such edges. The current follows the width and the reverse bias, not AS, AD, PS, PD or the gate voltage, so it is junction current along the gate edge. The array's switch wells now sit on vpark, and the lv ground switch, a 1 x 0.45 um thick-oxide NMOS that leaked 62 pA at VGS = 0, is now 0.3 x 1 um (4 pA). The I-state leak is 0.090 nA at ff_hot and the 5I-state leak 0.066 nA. The vq junctions in the vpark wells pass 111 pA more into vpark in the 5I state than in the I state, about 13 uV on every unselected unit, which raised the coarse charge errors at ff_hot from 0.010 and 0.008 to 0.016 and 0.014 of X in a run with this change alone. Thick-oxide PMOS switches (69 to 470 MOhm at the hot VBE) and lv NMOS switches (3 to 14 GOhm at ss_cold) were rejected, and wells on vq would put a well leak on vq that the kit models only through its deep n-well diode.
 
 Core device stopped the solver at ss_cold
 -----------------------------------------

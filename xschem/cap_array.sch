@@ -50,16 +50,16 @@ C {sg13g2_pr/cap_cmim.sym} 440 -150 0 0 {name=C[1:31] model=cap_cmim w=6u l=6u m
 C {lab_pin.sym} 440 -180 0 1 {name=l3 lab=sum}
 C {lab_pin.sym} 440 -120 0 1 {name=l4 lab=plate1,plate2,plate3,plate4,plate5,plate6,plate7,plate8,plate9,plate10,plate11,plate12,plate13,plate14,plate15,plate16,plate17,plate18,plate19,plate20,plate21,plate22,plate23,plate24,plate25,plate26,plate27,plate28,plate29,plate30,plate31}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 -150 0 0 {name=MQ[1:31] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {minimum pmos switches: gate at vdd when off, so no channel leak, and the least drain leakage (27 pA per 0.3 um at ff_hot)} 90 -190 0 0 0.2 0.2 {}
+T {minimum pmos switches, wells on vpark: a p+ edge on vq in a well at vdd leaks 12 pA at ff_hot, whatever the gate} 90 -190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 60 -180 0 1 {name=l5 lab=vq}
 C {lab_pin.sym} 20 -150 0 0 {name=l6 lab=selb1,selb2,selb3,selb4,selb5,selb6,selb7,selb8,selb9,selb10,selb11,selb12,selb13,selb14,selb15,selb16,selb17,selb18,selb19,selb20,selb21,selb22,selb23,selb24,selb25,selb26,selb27,selb28,selb29,selb30,selb31}
 C {lab_pin.sym} 60 -120 0 1 {name=l7 lab=plate1,plate2,plate3,plate4,plate5,plate6,plate7,plate8,plate9,plate10,plate11,plate12,plate13,plate14,plate15,plate16,plate17,plate18,plate19,plate20,plate21,plate22,plate23,plate24,plate25,plate26,plate27,plate28,plate29,plate30,plate31}
-C {lab_pin.sym} 60 -150 0 1 {name=l8 lab=vdd}
+C {lab_pin.sym} 60 -150 0 1 {name=l8 lab=vpark}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 -50 0 0 {name=MP[1:31] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 60 -80 0 1 {name=l9 lab=vpark}
 C {lab_pin.sym} 20 -50 0 0 {name=l10 lab=sel1,sel2,sel3,sel4,sel5,sel6,sel7,sel8,sel9,sel10,sel11,sel12,sel13,sel14,sel15,sel16,sel17,sel18,sel19,sel20,sel21,sel22,sel23,sel24,sel25,sel26,sel27,sel28,sel29,sel30,sel31}
 C {lab_pin.sym} 60 -20 0 1 {name=l11 lab=plate1,plate2,plate3,plate4,plate5,plate6,plate7,plate8,plate9,plate10,plate11,plate12,plate13,plate14,plate15,plate16,plate17,plate18,plate19,plate20,plate21,plate22,plate23,plate24,plate25,plate26,plate27,plate28,plate29,plate30,plate31}
-C {lab_pin.sym} 60 -50 0 1 {name=l12 lab=vdd}
+C {lab_pin.sym} 60 -50 0 1 {name=l12 lab=vpark}
 T {select complements} 0 50 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 130 0 0 {name=MIP[1:31] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 60 100 0 1 {name=l13 lab=vdd}
@@ -81,3 +81,7 @@ C {lab_pin.sym} 740 160 0 1 {name=l24 lab=vss}
 C {devices/capa.sym} 840 130 0 0 {name=CW3 value=40f lvs_ignore=open}
 C {lab_pin.sym} 840 100 0 1 {name=l25 lab=vpark}
 C {lab_pin.sym} 840 160 0 1 {name=l26 lab=vss}
+C {devices/capa.sym} 940 130 0 0 {name=CW4 value=50f lvs_ignore=open}
+T {switch wells} 960 170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 940 100 0 1 {name=l27 lab=vpark}
+C {lab_pin.sym} 940 160 0 1 {name=l28 lab=vss}

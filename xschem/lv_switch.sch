@@ -56,13 +56,13 @@ C {lab_pin.sym} 660 -140 0 1 {name=l31 lab=p}
 C {lab_pin.sym} 660 -170 0 1 {name=l32 lab=vdd}
 T {switches} 0 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 20 0 0 {name=MVQ l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {pmos alone: off with its gate at vdd and vgs > 0, so nothing leaks from vq into a grounded lv} 90 -20 0 0 0.2 0.2 {}
+T {pmos alone: off with its gate at vdd and vgs > 0; its p+ edges put up to 80 pA into vq at ff_hot} 90 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 60 -10 0 1 {name=l33 lab=vq}
 C {lab_pin.sym} 20 20 0 0 {name=l34 lab=p}
 C {lab_pin.sym} 60 50 0 1 {name=l35 lab=lv}
 C {lab_pin.sym} 60 20 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 140 0 0 {name=MGND l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {thick oxide: off at vgs = 0 it leaks far less than 1 pA at 125 C, so lv at vq stays clean} 90 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 140 0 0 {name=MGND l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {thick oxide 0.3/1: off at vgs = 0 it leaks 4 pA at ff_hot, where 1/0.45 leaked 62 pA} 90 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 60 110 0 1 {name=l37 lab=lv}
 C {lab_pin.sym} 20 140 0 0 {name=l38 lab=p}
 C {lab_pin.sym} 60 170 0 1 {name=l39 lab=vss}

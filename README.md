@@ -142,7 +142,7 @@ The bias branches are half units (2 x 4 um) into diodes of 0.5 x 4 um for int_ot
 | comparator | StrongARM | double-tail latch with sampling capacitors | StrongARM decisions on 0.3 mV depended on the time step |
 | vcm | about 0.6 V | 0.46 to 0.50 V, one diode and an rhigh drop | a flat level over corners, and NMOS-only switches on sum and hold |
 | int_ota | two-stage | folded cascode with boosted cascodes, 1.31 uA | gain above 80 dB with lv devices, compensated by its load |
-| output-side switch of Ci | small transmission gate with dummies | NMOS of 0.26 um with a 0.15 um dummy | an off lv PMOS drain puts 13 pA into a plate at ff_hot, which no NMOS leak balances |
+| output-side switch of Ci | small transmission gate with dummies | NMOS of 0.245 um with a 0.15 um dummy | an off lv PMOS drain puts 13 pA into a plate at ff_hot, which no NMOS leak balances |
 
 ## Simulation cost
 
