@@ -44,7 +44,7 @@ mismatch: all
 	signoff sim sweeps/mismatch.toml mismatch_coarse -j 4 --out build/mismatch
 
 mismatch-conversion: all
-	signoff sim sweeps/mismatch.toml mismatch_conversion --samples 1 --out build/mismatch_conversion
+	signoff sim sweeps/mismatch.toml mismatch_conversion --samples 2 -j 2 --out build/mismatch_conversion
 
 test: all test-rtl signoff
 
