@@ -61,6 +61,61 @@ The conversion at tt runs the coarse search and both halves of the fine conversi
 
 The Icarus test of the sequencer alone (make test-rtl) feeds X = 14.126, 8.95, 8.999, 7.95 (also with a comparator offset that makes the coarse code 8), 21.5, 7.9, 16.001, 12.03 and 10.5 through both halves of the fine conversion with a behavioural integrator, and reports failures = 0 and unknown_outputs = 0 after reset.
 
+### Mismatch
+
+`make mismatch` runs the coarse search with 20 fixed-seed mismatch samples at ss_hot and at ff_hot, where X lies near the k = 8 threshold. Beside each code the bench prints the integrator amplifier's offset (summing node against vcm at the end of az, averaged over the search), the least comparator input (out against hold at strobe) over the five coarse decisions, and the number of decisions whose bs disagrees with the sign of that input. Only 8 of the 40 samples ran for this revision, on commit 232bf77 (ss_hot samples 1 to 6 and ff_hot samples 1 and 2, schematic); the run was stopped to leave the cores to CI, and the other 32 samples have no result.
+
+| corner | sample | X of the core | n | coarse_code | integrator offset (mV) | least comparator input (mV) | decisions against the input |
+|---|---|---|---|---|---|---|---|
+| ss_hot | 1 | 8.120 | 8 | met | 3.84 | 6.65 | 0 |
+| ss_hot | 2 | 7.991 | 8 | met (within 0.02 of 8) | 3.55 | 2.44 | 0 |
+| ss_hot | 3 | 7.998 | 7 | met | 0.46 | 4.83 | 0 |
+| ss_hot | 4 | 8.148 | 8 | met | -4.35 | 9.61 | 0 |
+| ss_hot | 5 | 8.063 | 8 | met | -0.58 | 5.66 | 0 |
+| ss_hot | 6 | 8.020 | 7 | met (within 0.02 of 8) | -3.98 | 2.33 | 1 |
+| ff_hot | 1 | 8.106 | 8 | met | 3.89 | 4.66 | 0 |
+| ff_hot | 2 | 7.976 | 8 | missed | 3.74 | 0.26 | 1 |
+
+The integrator offset of up to 4.4 mV does not reach the charge, which correlated double sampling removes, or the comparator input, whose reference is the output held at the end of az. The comparator's own offset is not removed. In ss_hot sample 6 it decided 0 on +2.33 mV at k = 8, and in ff_hot sample 2 it decided 1 on -0.26 mV, so n came out 8 for X = 7.976. The plan leaves such a code to the fine conversion, whose final count of 0, 1, 63 or 64 repeats the run with n moved by one (review case S3). That repair has not been shown on transistors with mismatch yet. X of the core itself moves with the sample, from 7.976 to 8.148 in these eight.
+
+`make mismatch-conversion` converts two mismatched dies at ss_hot (review case R4).
+
+### Crossed corners
+
+Each block's shortest bench ran once, outside CI, at nine crossings of the specification's ranges that the locked corners leave out, with nominal devices and the circuits of commit 2fe8487 (`signoff sim` on a configuration of these corners, schematic). The passives are the kit's rhigh, cap_cmim and npn13G2 corners.
+
+| crossing | MOS | supply | temperature | passives |
+|---|---|---|---|---|
+| ss_cold_high | ss | 1.32 V | -40 C | wcs |
+| ff_hot_low | ff | 1.08 V | 125 C | bcs |
+| sf_cold | sf | 1.08 V | -40 C | typical |
+| fs_cold | fs | 1.08 V | -40 C | typical |
+| sf_hot | sf | 1.08 V | 125 C | typical |
+| fs_hot | fs | 1.08 V | 125 C | typical |
+| ff_wcs_cold | ff | 1.08 V | -40 C | wcs |
+| ss_bcs_hot | ss | 1.32 V | 125 C | bcs |
+| ff_cold_high | ff | 1.32 V | -40 C | wcs |
+
+| row (bench) | limit | ss_cold_high | ff_hot_low | sf_cold | fs_cold | sf_hot | fs_hot | ff_wcs_cold | ss_bcs_hot | ff_cold_high |
+|---|---|---|---|---|---|---|---|---|---|---|
+| loop_startup (us) | 50 | 10.3 | 10.2 | 10.2 | 10.2 | 10.2 | 10.2 | 10.4 | 10.2 | 10.3 |
+| loop_restart (us) | 50 | 1.1 | 0.4 | 1.1 | 1.1 | 0.7 | 0.7 | 1.5 | 0.4 | 1.8 |
+| startup_error (uV) | 10 | 0.00005 | 0.005 | 0.0003 | 0.0002 | 0.00003 | 0.003 | 0.0009 | 0.0002 | 0.0007 |
+| loop_phase_margin (deg) | 55 min | 70.0 | 63.5 | 71.1 | 72.6 | 69.3 | 69.5 | 78.6 | 64.3 | 74.4 |
+| amp_offset, nominal devices (uV) | 100 | 0.06 | 48.3 | 6.2 | 4.4 | 41.9 | 32.3 | 9.1 | 27.1 | 3.7 |
+| base_current_error (C) | 0.05 | 0.0047 | 0.0030 | 0.0039 | 0.0039 | 0.0039 | 0.0039 | 0.0047 | 0.0031 | 0.0046 |
+| supply_sensitivity (C/V, stretch) | 0.3 | 0.258 | 0.145 | 0.269 | 0.277 | 0.250 | 0.187 | 0.239 | 0.048 | 0.239 |
+| integrator_phase_margin (deg) | 55 min | 82.7 | 76.5 | 81.5 | 83.2 | 81.0 | 78.4 | 86.1 | 81.6 | 86.7 |
+| switch_charge_first_cycle (aC) | 35 | 44.9 | 25.9 | 9.9 | 6.2 | 13.6 | 16.6 | stopped | 14.9 | 22.4 |
+| switch_charge_later_cycles (aC) | 35 | 98.1 | 29.7 | 34.2 | 21.2 | 11.1 | 15.8 | stopped | 17.6 | 46.7 |
+| least gap between clock events (us) | 0.1 min | 0.350 | 0.108 | 0.288 | 0.232 | 0.173 | 0.143 | 0.309 | 0.119 | 0.290 |
+| vq_leakage_i (nA) | 0.2 | 0.00006 | 0.060 | 0.0005 | 0.0001 | 0.062 | 0.057 | 0.001 | 0.078 | 0.0005 |
+| vq_leakage_5i (nA) | 1 | 0.00005 | 0.084 | 0.0005 | 0.0001 | 0.079 | 0.072 | 0.001 | 0.058 | 0.0004 |
+
+phase_order holds at every crossing. The comparator and vcm_ref appear only in the whole channel, whose coarse search ran at two crossings on commit 0887ffc: n = 21 for X = 21.437 at ss_cold_high and n = 7 for X = 7.985 at ff_hot_low, both right, with the charge of the first cycle after a reset 0.0200 of X at ss_cold_high (against 0.02) and 0.0030 at ff_hot_low.
+
+Three blocks failed at a crossing. The start-up circuit stayed on at ff_cold_high and held vp against the amplifier (startup_error 388 uV), because its sink there outgrew a copy of one loop unit. Its copy is now four units wide, and that crossing is kept as a row in signoff/crossed.toml, which CI runs (Design failures, 'Start-up circuit stayed on at fast, cold and high supply'). The integrator-alone bench misses both switch-charge rows at ss_cold_high and the later-cycle row at ff_cold_high, and stopped at ff_wcs_cold with "timestep too small" at a clock edge, so that crossing has no figure. The whole channel's first cycle at ss_cold_high sits at the limit as well. These stay in signoff/pending with their figures. The nominal amplifier offset of up to 48 uV at the hot crossings is a systematic offset that both chop phases share, so the chopper does not remove it.
+
 ## Operation
 
 The bias loop forces I R = VBE(5I) - VBE(I) across an rhigh resistor of 470 kOhm, so the unit current is PTAT and about 90 nA at 27 C. The bias amplifier is a two-stage Miller amplifier with an NMOS input pair. Its input chopper of transmission gates and its output chopper, which swaps the diode-connected side of the mirror load, enclose both the pair and the load, so the offset of both is modulated and averages out over the two chop phases. The chopper changes phase once every clock period. Bias leaves the loop as currents, one unit or half unit for each consumer group into a diode of its own: int_ota, vcm_ref and clock_phases. No clocked block shares a gate line with the loop or the integrator. The amplifier itself takes no bias from the loop. Its tail and second stage mirror a diode fed from the supply through a 1.9 MOhm rhigh resistor, because a branch of the loop carried each chop step of the loop current into the second-stage sink and left a tail of microseconds after every chop edge (Design failures, 'Chop step carried into the amplifier's own bias'). The rhigh resistor follows the core resistor over the corners, so the amplifier's current stays close to the share of the loop current that it had.
@@ -155,6 +210,12 @@ The project needs xschem, ngspice 45 with d_cosim, Icarus Verilog, the IHP SG13G
 A typical conversion, which prints n, count, the converted X and X of the core operating point, takes about 75 minutes of one core:
 
     make typical
+
+Conversions at the other three locked corners, the coarse search over 20 mismatch samples at ss_hot and ff_hot, and a conversion of two mismatched dies at ss_hot take hours of one core each, and Results records what they gave:
+
+    make corners
+    make mismatch
+    make mismatch-conversion
 
 The tests (netlists from source, the Icarus sequencer test, and `signoff run` on every configuration in signoff/, then the open items):
 
