@@ -88,6 +88,11 @@ Integrator settling at cold, high supply
 
 At ss MOS, 1.32 V and -40 C with slow passives, a crossing outside the locked corners, integrator_step read 44.9 aC for the first cycle after a reset and 98.1 aC for the later ones (gain error +0.64%), and at ff MOS under the same conditions 22.4 and 46.7 aC. Splitting the charge on Ci into its terms showed that the first-cycle error is int_ota's settling alone. The diode-side booster node of its cascode (ga) sits at 0.84 V at 1.32 V, against 1.02 V at 1.08 V, swings 44 mV after a step and is still relaxing at the end of int, so the summing node is 0.03 mV off (about 0.45 mV at the output), with the sign of the step. int_ac there reads 91.2 dB and 83 degrees, so the loop gain is not the cause. The rest is the plate switch's dummy over-compensating at the full 1.32 V gate swing (+0.45 mV on Ci against +0.32 mV at 1.08 V). A 1 um switch left the first-cycle error at 47 aC, so no size of the switch cures it, and the fix belongs in the booster of int_ota. At ff MOS, 1.08 V and -40 C with slow passives the bench stopped on node vdd as the comparator latched at the first strobe, and the same deck passed that edge with chgtol = 1e-16 or with backward Euler, the pattern of 'Solver lost to NaN at edges that set no breakpoint'. These crossings stay in the open items.
 
+Conversion bench too short for a repeated fine run
+--------------------------------------------------
+
+The conversions of `make corners` at ss_hot and ff_hot ran to the end of the bench (1.62 ms) with no solver error, but done never rose, so they have no figure. X lies within 0.03 of 8 there, so the fine run most likely ended with a count of 0, 1, 63 or 64 and was repeated with n moved by one, which takes another 64 cycles (1.28 ms) that the bench does not simulate. The Icarus test of the sequencer does the same at X = 8.999 with a coarse code of 8, in 138 clock periods against 73 without a repeat, and the bench ends after 81. A fixed end long enough for a repeat would add 80% to the run at tt, where no repeat happens. The bench must instead stop a set time after done rises (a stop condition on a delayed copy of done) and then read n and count. That change was not made in this revision, because the conversion at tt is the longest run of CI and must be proven again with it.
+
 Core device stopped the solver at ss_cold
 -----------------------------------------
 
