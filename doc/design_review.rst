@@ -31,12 +31,12 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
      - An independent 10% area mismatch on each npn13G2 gives 3.6 mV of dVBE error between two devices, more than one unit of X.
      - fails on every mismatched die
      - dVBE is taken from one device stepped between I and 5I, and DEM rotates the single source over the six.
-     - Not built: the whole-channel mismatch run is a recorded make target of the next stage.
+     - make mismatch-conversion (two mismatched dies at ss_hot), built but without a result yet, since the conversion bench ends before a repeated fine run; make mismatch (the coarse search over mismatch samples) shows X of the core moving with the sample.
    * - R5
      - CDS removes the amplifier offset from the charge but not from the comparator input. At the hot corners X is 2.6 mV from the k = 8 threshold.
      - blocks coarse_code at the hot corners
      - The comparator reference is the output held at the end of az. A wrong code is repaired from the final count (S3).
-     - coarse at every corner; Icarus sequencer test with comparator offset.
+     - coarse at every corner; Icarus sequencer test with comparator offset; make mismatch, where ff_hot sample 2 reads n = 8 for X = 7.976 from the comparator's own offset, which only the fine restart can repair.
    * - R6
      - An lv ground switch off at VGS = 0 on the 1x node leaks 0.25 to 15 nA at 125 C.
      - blocks model_agreement at the hot corners
