@@ -112,9 +112,9 @@ Each block's shortest bench ran once, outside CI, at nine crossings of the speci
 | vq_leakage_i (nA) | 0.2 | 0.00006 | 0.060 | 0.0005 | 0.0001 | 0.062 | 0.057 | 0.001 | 0.078 | 0.0005 |
 | vq_leakage_5i (nA) | 1 | 0.00005 | 0.084 | 0.0005 | 0.0001 | 0.079 | 0.072 | 0.001 | 0.058 | 0.0004 |
 
-phase_order holds at every crossing. The comparator and vcm_ref appear only in the whole channel, whose coarse search ran at two crossings on commit 0887ffc: n = 21 for X = 21.437 at ss_cold_high and n = 7 for X = 7.985 at ff_hot_low, both right, with the charge of the first cycle after a reset 0.0200 of X at ss_cold_high (against 0.02) and 0.0030 at ff_hot_low.
+phase_order holds at every crossing. The comparator and vcm_ref appear only in the whole channel, whose coarse search ran at two crossings. At ss_cold_high it reads n = 21 for X = 21.437 with the first cycle after a reset 0.0193 of X off and the later ones 0.0096 (commit 2fe8487), within the 0.02 of the charge rows with little margin, and at ff_hot_low n = 7 for X = 7.985 with 0.0030 and 0.0033 (commit 0887ffc).
 
-Three blocks failed at a crossing. The start-up circuit stayed on at ff_cold_high and held vp against the amplifier (startup_error 388 uV), because its sink there outgrew a copy of one loop unit. Its copy is now four units wide, and that crossing is kept as a row in signoff/crossed.toml, which CI runs (Design failures, 'Start-up circuit stayed on at fast, cold and high supply'). The integrator-alone bench misses both switch-charge rows at ss_cold_high and the later-cycle row at ff_cold_high, and stopped at ff_wcs_cold with "timestep too small" at a clock edge, so that crossing has no figure. The whole channel's first cycle at ss_cold_high sits at the limit as well. At ss_cold_high most of the error is the settling of int_ota's cascode booster at 1.32 V and -40 C, which no size of the switch cures (Design failures, 'Integrator settling at cold, high supply'). These stay in signoff/pending with their figures. The nominal amplifier offset of up to 48 uV at the hot crossings is a systematic offset that both chop phases share, so the chopper does not remove it.
+Three blocks failed at a crossing. The start-up circuit stayed on at ff_cold_high and held vp against the amplifier (startup_error 388 uV), because its sink there outgrew a copy of one loop unit. Its copy is now four units wide, and that crossing is kept as a row in signoff/crossed.toml, which CI runs (Design failures, 'Start-up circuit stayed on at fast, cold and high supply'). The integrator-alone bench misses both switch-charge rows at ss_cold_high and the later-cycle row at ff_cold_high, and stopped at ff_wcs_cold with "timestep too small" at a clock edge, so that crossing has no figure. At ss_cold_high most of the error is the settling of int_ota's cascode booster at 1.32 V and -40 C, which no size of the switch cures (Design failures, 'Integrator settling at cold, high supply'). These stay in signoff/pending with their figures. The nominal amplifier offset of up to 48 uV at the hot crossings is a systematic offset that both chop phases share, so the chopper does not remove it.
 
 ## Operation
 
