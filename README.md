@@ -2,7 +2,7 @@
 
 bitzoom is a smart temperature sensor IP for IHP SG13G2. It runs from the 1.2 V core supply (1.08 V to 1.32 V) over -40 C to 125 C and converts X = VBE/dVBE of one diode-connected npn13G2 device with a two-step zoom ADC: a five-step coarse search gives the integer n, and a first-order modulation over 64 cycles gives the fraction count/64. A chopped PTAT bias loop on an rhigh resistor biases the core at about 90 nA, and one SystemVerilog sequencer runs the conversion from a 50 kHz clock. Temperature follows in the digital domain from X after a one-point trim at 30 C. The design carries the zoom-ADC sensor of Souri and Makinwa ("A 0.12 mm2 7.4 uW micropower temperature sensor with an inaccuracy of 0.2 C (3 sigma) from -30 C to 125 C", IEEE Journal of Solid-State Circuits, 2011) to a 1.2 V kit without substrate PNPs.
 
-This revision is the first cut of the whole channel on transistors. Corners, mismatch closure, the drawn core, the real-number model and the logic flow come later, and every part not yet built is listed in signoff/pending.
+This revision is the whole channel on transistors at the four locked corners, with its blocks tried at crossings of the specification's ranges and the first mismatch runs of the whole channel. The drawn core, the real-number model and the logic flow come later, and every part not yet built or not yet met is listed in signoff/pending.
 
 ## Block diagram
 
@@ -25,39 +25,44 @@ This revision is the first cut of the whole channel on transistors. Corners, mis
 
 ## Results
 
-All figures come from schematic netlists with estimated wire loads (build/sim), in the CI run of commit 5fa7df2 (`.ci/run` on a clean clone, 2026-12-20: `signoff run signoff/bitzoom.toml`, SIGNOFF OPEN, 4,758 s of wall time on 8 cores, most of it the conversion at tt). The clock_order figures of the clock phases table come from the `signoff sim` run named there. Runs that stopped or that signoff voided have no figure. No layout is drawn yet, and the model does not exist yet. Mismatch rows give the worst of 20 fixed-seed samples at each corner. Open rows are listed with their reasons in signoff/pending.
+The figures of this table come from schematic netlists with estimated wire loads (build/sim), in the CI run of commit 11fab3e (`.ci/run` on a clean clone with an empty HOME: `signoff run` on signoff/bitzoom.toml, SIGNOFF OPEN, and on signoff/crossed.toml, SIGNOFF PASS, 4,358 s of wall time on 8 cores). Later commits change only documents and the open items. Mismatch rows give the worst of 20 fixed-seed samples at each corner. The margin is the least distance to the limit over the four corners, as a share of the limit. No layout is drawn yet, and the model does not exist yet. Open rows are listed with their reasons in signoff/pending.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
-|---|---|---|---|---|---|---|
-| amp_offset (uV, mean of both chop phases) | 100 | 18.2 | 28.0 | 22.2 | 44.3 | met |
-| amp_settling (uV, 2 us after a chop edge) | 50 | 161 | 425 | 320 | 55 | open |
-| loop_phase_margin (deg, each chop phase) | 55 min | 71.6 | 79.6 | 74.5 | 63.2 | met |
-| loop_startup (us) | 50 | 10.0 | 17.6 | 10.2 | 12.2 | met |
-| loop_restart (us, after a dip, a brown-out and a slow ramp) | 50 | 10.5 | 5.3 | 3.2 | 1.4 | met |
-| startup_error (uV, input-referred, once off) | 10 | 0.00007 | 0.00002 | 0.0005 | 0.0056 | met |
-| base_current_error (C, after the 30 C trim) | 0.05 | 0.004 | 0.005 | 0.005 | 0.003 | met |
-| base-current error untrimmed (C) | | 0.047 | 0.079 | 0.079 | 0.028 | printed beside |
-| integrator_phase_margin (deg) | 55 min | 81.2 | 79.1 | 77.0 | 78.8 | met |
-| integrator DC gain (dB) | 80 min (budget) | 89.7 | 91.0 | 84.7 | 81.1 | met |
-| switch_charge_first_cycle (aC, integrator alone) | 35 | 4.3 | 3.6 | 14.4 | 20.2 | met |
-| switch_charge_later_cycles (aC, integrator alone) | 35 | 8.4 | 21.1 | 8.7 | 50.9 | open at ff_hot |
-| supply_sensitivity (C/V, stretch) | 0.3 | 0.23 | 0.25 | 0.28 | 0.16 | met |
-| phase_order (clock_order.order_ok) | 1 | 1 | 1 | 1 | 1 | met |
-| least gap between clock events (us) | 0.1 min | 0.20 | 0.38 | 0.22 | 0.11 | met |
-| vq_leakage (nA, 16 units selected) | 1 | 0.0006 | 0.00001 | 0.50 | 0.80 | met |
-| coarse_code (n against floor(X) of the core) | 1 | 1 (14 for 14.132) | 1 (21 for 21.444) | 1 (8 for 8.006) | 1 (7 for 7.991) | met |
-| charge_first_cycle (of X, whole channel) | 0.02 | 0.0031 | 0.0034 | 0.0071 | 0.0101 | met |
-| charge_later_cycles (of X, whole channel) | 0.02 | 0.0050 | 0.0031 | 0.0104 | 0.0082 | met |
-| gain error of the cycles within 4 of X (%) | | -0.10 | -0.12 | -3.15 | -0.38 | printed beside |
-| simulation_cost (timepoints a period) | 500 | 2,598 | 2,513 | 2,448 | 2,535 | open |
-| conversion_typical (x_error) | 0.04 | 0.0082 (n = 14, count = 9, X = 14.1406 for 14.1324) | | | | met |
-| supply_current (uA, mean over the conversion) | 9 | 5.78 | | | | met |
-| model_agreement, model_accuracy | 0.04, 1.5 C | | | | | model not built |
-| logic_bench, logic_reset, logic_routing, slack | | | | | | not built |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | margin | status |
+|---|---|---|---|---|---|---|---|
+| amp_offset (uV, mean of both chop phases) | 100 | 26.3 | 20.3 | 43.5 | 50.6 | 49% | met |
+| amp_settling (uV, 2 us after a chop edge) | 50 | 0.1 | 4.4 | 1.2 | 0.0 | 91% | met |
+| loop_phase_margin (deg, each chop phase) | 55 min | 70.3 | 77.1 | 73.9 | 63.4 | 15% | met |
+| loop_startup (us) | 50 | 10.2 | 10.6 | 10.4 | 10.1 | 79% | met |
+| loop_restart (us, after a dip, a brown-out and a slow ramp) | 50 | 0.72 | 1.28 | 0.98 | 0.38 | 97% | met |
+| startup_error (uV, input-referred, once off) | 10 | 0.0003 | 0.00007 | 0.0004 | 0.0046 | 99% | met |
+| base_current_error (C, after the 30 C trim) | 0.05 | 0.0038 | 0.0049 | 0.0049 | 0.0029 | 90% | met |
+| base-current error untrimmed (C) | | 0.048 | 0.079 | 0.079 | 0.028 | | printed beside |
+| integrator_phase_margin (deg) | 55 min | 81.2 | 79.1 | 77.0 | 78.8 | 40% | met |
+| integrator DC gain (dB) | 80 min (budget) | 89.7 | 91.0 | 84.7 | 81.1 | 1% | met |
+| switch_charge_first_cycle (aC, integrator alone) | 35 | 4.2 | 2.9 | 14.0 | 20.2 | 42% | met |
+| switch_charge_later_cycles (aC, integrator alone) | 35 | 21.4 | 22.7 | 9.1 | 23.1 | 34% | met |
+| supply_sensitivity (C/V, stretch) | 0.3 | 0.236 | 0.258 | 0.275 | 0.146 | 8% | met |
+| phase_order (clock_order.order_ok) | 1 | 1 | 1 | 1 | 1 | | met |
+| least gap between clock events (us) | 0.1 min | 0.20 | 0.38 | 0.22 | 0.11 | 14% | met |
+| vq_leakage_i (nA, I state, 16 units selected) | 0.2 | 0.00004 | 0.00005 | 0.057 | 0.090 | 55% | met |
+| vq_leakage_5i (nA, 5I state, 16 units selected) | 1 | 0.0001 | 0.00007 | 0.069 | 0.067 | 93% | met |
+| coarse_code (n against floor(X) of the core) | 1 | 1 (14 for 14.132) | 1 (21 for 21.445) | 1 (7 for 7.992) | 1 (7 for 7.981) | | met |
+| charge_first_cycle (of X, whole channel) | 0.02 | 0.0031 | 0.0032 | 0.0089 | 0.0160 | 20% | met |
+| charge_later_cycles (of X, whole channel) | 0.02 | 0.0100 | 0.0081 | 0.0086 | 0.0091 | 50% | met |
+| gain error of the cycles within 4 of X (%) | | -0.11 | -0.16 | -0.42 | -0.51 | | printed beside |
+| simulation_cost (timepoints a period) | 500 | 2,580 | 2,485 | 2,414 | 2,525 | | open, out of reach |
+| conversion_typical (x_error) | 0.04 | 0.0082 (n = 14, count = 9, X = 14.1406 for 14.1324) | | | | 80% | met |
+| supply_current (uA, mean over the conversion) | 9 | 5.90 | | | | 34% | met |
+| model_agreement, model_accuracy | 0.04, 1.5 C | | | | | | model not built |
+| logic_bench, logic_reset, logic_routing, slack | | | | | | | not built |
 
-The charge rows of the whole channel compare the step stored on Ci in each cycle of the coarse search with (C/Ci)(VBE - k dVBE) taken from vq and lv of the same run, in units of X, for the cycles whose k is within two of X. The first cycle after each Ci reset is judged apart from the later ones. The gain error beside them is fitted over the cycles whose k is within four of X. At ss_hot that fit takes in the step at k = 12, whose second cycle reaches the end of the integrator's output range (8.8 mV short of 114 mV), which the coarse decision tolerates, since only its sign counts.
+The charge rows of the whole channel compare the step stored on Ci in each cycle of the coarse search with (C/Ci)(VBE - k dVBE) taken from vq and lv of the same run, in units of X, for the cycles whose k is within two of X. The first cycle after each Ci reset is judged apart from the later ones. The gain error beside them is fitted over the cycles whose k is within four of X. The first cycle at ff_hot carries the leakage of the vq junctions into the switch wells on vpark, which differs between the I and 5I states (Design failures, 'Leakage into vq in the I state').
 
-The conversion at tt runs the coarse search and both halves of the fine conversion to the end (1.55 ms) and reads n = 14 and count = 9, so X = 14.1406 against 14.1324 of the core's operating point (vbe 601.8 mV, dVBE 42.58 mV), an error of 0.0082, within the 1/64 step of the fine count. The first cut read 13.969, with its coarse code one low. The other corners' conversions come with the corners work.
+The conversion at tt runs the coarse search and both halves of the fine conversion to the end (1.55 ms) and reads n = 14 and count = 9, so X = 14.1406 against 14.1324 of the core's operating point (vbe 601.8 mV, dVBE 42.58 mV), an error of 0.0082, within the 1/64 step of the fine count. It took 66 minutes of one core in the CI run, and each coarse run 15 to 24 minutes.
+
+### Conversions at the other corners
+
+`make corners` converts at ss_cold, ss_hot and ff_hot. It ran on commit 232bf77, beside up to 14 other simulations on 8 cores, and gave no figure at any of the three corners. At ss_hot and ff_hot the run reached the bench's fixed end at 1.62 ms without done. X lies within 0.03 of 8 there, so the fine run most likely ended with an extreme count and was repeated with n moved by one, which needs 64 more cycles than the bench simulates (Design failures, 'Conversion bench too short for a repeated fine run'). At ss_cold the run had not finished after signoff's 110-minute limit. The three stay in signoff/pending until the bench stops a set time after done.
 
 The Icarus test of the sequencer alone (make test-rtl) feeds X = 14.126, 8.95, 8.999, 7.95 (also with a comparator offset that makes the coarse code 8), 21.5, 7.9, 16.001, 12.03 and 10.5 through both halves of the fine conversion with a behavioural integrator, and reports failures = 0 and unknown_outputs = 0 after reset.
 
@@ -201,7 +206,7 @@ The bias branches are half units (2 x 4 um) into diodes of 0.5 x 4 um for int_ot
 
 ## Simulation cost
 
-The coarse bench, 290 us of simulated time over 14 clock periods on one thread, counts its own solver timepoints over the eleven periods of the search: 2,598 a period at tt, 2,513 at ss_cold, 2,448 at ss_hot and 2,535 at ff_hot, for 14 to 24 minutes of one core a run in the CI run named in Results. That misses the 500 a period that a 20-minute conversion needs. The co-simulated sequencer forces ngspice's trtol to 1, and the kit's npn13G2 needs steps of at most 30 ns and reltol = 1e-5 in the whole channel (Design failures, 'Solver lost to NaN at edges that set no breakpoint'). The 30 ns limit alone costs 667 timepoints a period, so the row cannot be met while the kit needs that limit. Of the levers tried, the clock chain with ten switching instants a period is built, while looser truncation control (xtrtol = 7) and backward Euler both stopped in the same device. In the same CI run the conversion at tt took about 79 minutes of one core, and the conversion bench has a 110-minute limit.
+The coarse bench, 290 us of simulated time over 14 clock periods on one thread, counts its own solver timepoints over the eleven periods of the search: 2,580 a period at tt, 2,485 at ss_cold, 2,414 at ss_hot and 2,525 at ff_hot in the CI run named in Results. That misses the 500 a period that a 20-minute conversion needs. The co-simulated sequencer forces ngspice's trtol to 1, and the kit's npn13G2 needs steps of at most 30 ns and reltol = 1e-5 in the whole channel (Design failures, 'Solver lost to NaN at edges that set no breakpoint'), which every bench now takes from spice/solver.sp. The 30 ns limit alone costs 667 timepoints a period, so the row cannot be met while the kit needs that limit. Of the levers tried, the clock chain with ten switching instants a period is built, while looser truncation control (xtrtol = 7) and backward Euler both stopped in the same device.
 
 ## Set-up
 
