@@ -68,7 +68,30 @@ The Icarus test of the sequencer alone (make test-rtl) feeds X = 14.126, 8.95, 8
 
 ### Mismatch
 
-`make mismatch` runs the coarse search with 20 fixed-seed mismatch samples at ss_hot and at ff_hot, where X lies near the k = 8 threshold. Beside each code the bench prints the integrator amplifier's offset (summing node against vcm at the end of az, averaged over the search), the least comparator input (out against hold at strobe) over the five coarse decisions, and the number of decisions whose bs disagrees with the sign of that input. Only 8 of the 40 samples ran for this revision, on commit 232bf77 (ss_hot samples 1 to 6 and ff_hot samples 1 and 2, schematic); the run was stopped to leave the cores to CI, and the other 32 samples have no result.
+`make mismatch` runs the coarse search with 20 fixed-seed mismatch samples at ss_hot and at ff_hot, where X lies near the k = 8 threshold. Beside each code the bench prints the integrator amplifier's offset (summing node against vcm at the end of az, averaged over the search), the least comparator input (out against hold, 0.3 us before strobe) over the five coarse decisions, and the number of decisions whose bs disagrees with the sign of that input. The ff_hot run has all 20 samples, on the circuits of commit 2fe8487 (`signoff sim sweeps/mismatch.toml mismatch_coarse --corner ff_hot -j 3` on commit d61ac45, schematic). The ss_hot run has only samples 1 to 6, on commit 232bf77, before the changes to the leakage and the integrator switch. It was stopped to leave the cores to CI, and its other 14 samples have no result.
+
+| corner | sample | X of the core | n | coarse_code | integrator offset (mV) | least comparator input (mV) | decisions against the input |
+|---|---|---|---|---|---|---|---|
+| ff_hot | 1 | 8.095 | 8 | met | 3.89 | 3.94 | 0 |
+| ff_hot | 2 | 7.963 | 8 | missed | 3.74 | 1.13 | 1 |
+| ff_hot | 3 | 7.975 | 7 | met | 0.60 | 8.11 | 0 |
+| ff_hot | 4 | 8.122 | 8 | met | -4.33 | 6.19 | 0 |
+| ff_hot | 5 | 8.038 | 7 | missed | -0.47 | 2.59 | 1 |
+| ff_hot | 6 | 7.997 | 7 | met | -3.83 | 0.32 | 0 |
+| ff_hot | 7 | 7.992 | 8 | met (within 0.02 of 8) | 3.08 | 2.09 | 1 |
+| ff_hot | 8 | 7.991 | 8 | met (within 0.02 of 8) | -5.27 | 3.31 | 1 |
+| ff_hot | 9 | 8.155 | 8 | met | 1.73 | 6.51 | 0 |
+| ff_hot | 10 | 8.187 | 8 | met | -3.99 | 10.18 | 0 |
+| ff_hot | 11 | 7.961 | 7 | met | 4.27 | 3.67 | 0 |
+| ff_hot | 12 | 7.972 | 8 | missed | 1.69 | 1.61 | 1 |
+| ff_hot | 13 | 7.952 | 7 | met | 1.81 | 3.53 | 0 |
+| ff_hot | 14 | 7.887 | 7 | met | 0.75 | 6.56 | 0 |
+| ff_hot | 15 | 7.935 | 7 | met | -3.56 | 4.23 | 0 |
+| ff_hot | 16 | 8.113 | 8 | met | 0.81 | 9.90 | 0 |
+| ff_hot | 17 | 7.995 | 7 | met | -1.77 | 1.95 | 0 |
+| ff_hot | 18 | 7.937 | 8 | missed | -4.24 | 6.42 | 1 |
+| ff_hot | 19 | 7.902 | 7 | met | -3.69 | 4.20 | 0 |
+| ff_hot | 20 | 7.841 | 7 | met | 0.32 | 11.63 | 0 |
 
 | corner | sample | X of the core | n | coarse_code | integrator offset (mV) | least comparator input (mV) | decisions against the input |
 |---|---|---|---|---|---|---|---|
@@ -78,12 +101,10 @@ The Icarus test of the sequencer alone (make test-rtl) feeds X = 14.126, 8.95, 8
 | ss_hot | 4 | 8.148 | 8 | met | -4.35 | 9.61 | 0 |
 | ss_hot | 5 | 8.063 | 8 | met | -0.58 | 5.66 | 0 |
 | ss_hot | 6 | 8.020 | 7 | met (within 0.02 of 8) | -3.98 | 2.33 | 1 |
-| ff_hot | 1 | 8.106 | 8 | met | 3.89 | 4.66 | 0 |
-| ff_hot | 2 | 7.976 | 8 | missed | 3.74 | 0.26 | 1 |
 
-The integrator offset of up to 4.4 mV does not reach the charge, which correlated double sampling removes, or the comparator input, whose reference is the output held at the end of az. The comparator's own offset is not removed. In ss_hot sample 6 it decided 0 on +2.33 mV at k = 8, and in ff_hot sample 2 it decided 1 on -0.26 mV, so n came out 8 for X = 7.976. The plan leaves such a code to the fine conversion, whose final count of 0, 1, 63 or 64 repeats the run with n moved by one (review case S3). That repair has not been shown on transistors with mismatch yet. X of the core itself moves with the sample, from 7.976 to 8.148 in these eight.
+At ff_hot 4 of 20 samples read a wrong coarse code (samples 2, 5, 12 and 18, n = 8 for X = 7.963, 7.972 and 7.937, and n = 7 for X = 8.038). In each of them, and in ff_hot samples 7 and 8 and ss_hot sample 6, which landed within 0.02 of 8 where one off passes, the decision at k = 8 went against the sign of the comparator input, by up to 6.4 mV of input (ff_hot sample 18). The integrator offset of up to 5.3 mV reaches neither the charge, which correlated double sampling cleans, nor the comparator input, whose reference is the output held at the end of az. The comparator's own offset is removed by neither, and it is several millivolts with its 2 x 0.13 um input pair. The plan leaves a wrong coarse code to the fine conversion, whose final count of 0, 1, 63 or 64 repeats the run with n moved by one (review case S3). That repair has not been shown on transistors with mismatch yet, since the conversion bench ends before a repeated run, and the comparator's offset is the first thing that the next revision must shrink or cancel. X of the core itself moves with the sample, from 7.84 to 8.19 at ff_hot.
 
-`make mismatch-conversion` converts two mismatched dies at ss_hot (review case R4).
+`make mismatch-conversion` converts two mismatched dies at ss_hot (review case R4). It was started on commit d61ac45 and stopped, because its conversions would outlive the bench as those of `make corners` did, so it has no result.
 
 ### Crossed corners
 
