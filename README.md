@@ -146,7 +146,7 @@ Three blocks failed at a crossing. The start-up circuit stayed on at ff_cold_hig
 
 The bias loop forces I R = VBE(5I) - VBE(I) across an rhigh resistor of 470 kOhm, so the unit current is PTAT and about 90 nA at 27 C. The bias amplifier is a two-stage Miller amplifier with an NMOS input pair. Its input chopper of transmission gates and its output chopper, which swaps the diode-connected side of the mirror load, enclose both the pair and the load, so the offset of both is modulated and averages out over the two chop phases. The chopper changes phase once every clock period. Bias leaves the loop as currents, one unit or half unit for each consumer group into a diode of its own: int_ota, vcm_ref and clock_phases. No clocked block shares a gate line with the loop or the integrator. The amplifier itself takes no bias from the loop. Its tail and second stage mirror a diode fed from the supply through a 1.9 MOhm rhigh resistor, because a branch of the loop carried each chop step of the loop current into the second-stage sink and left a tail of microseconds after every chop edge (Design failures, 'Chop step carried into the amplifier's own bias'). The rhigh resistor follows the core resistor over the corners, so the amplifier's current stays close to the share of the loop current that it had.
 
-The start-up circuit compares one unit of loop current with a sink of four thick-oxide devices whose gates sit on the supply, so zero loop current always reads as off, and then pulls vp down. It holds no state that only a running loop can clear, so it restarts the loop after a dip, a brown-out or a slow ramp of the supply as well as at power-up.
+The start-up circuit compares a copy of four units of loop current with a sink of four thick-oxide devices whose gates sit on the supply, so zero loop current always reads as off, and then pulls vp down. It holds no state that only a running loop can clear, so it restarts the loop after a dip, a brown-out or a slow ramp of the supply as well as at power-up.
 
 The bipolar core takes dVBE from a single device Q. In one phase one unit source feeds Q and five feed a dump device, and in the other phase the five feed Q. The single source rotates over the six (DEM), one step per cycle. A park diode at I holds vpark, the node on which unselected capacitor units wait.
 
