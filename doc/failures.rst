@@ -84,7 +84,7 @@ Leakage into vq in the I state
 With lv on vq and its ground switch off, the leakage bench drew 0.77 nA from vq at ff_hot against 0.2 nA. The terminal currents showed no channel leakage from an off switch. Each p+ edge of an lv PMOS switch on the vq network put about 12 pA into vq from its n-well at vdd, whether the switch was on or off, and 16 selected units carry 63 such edges. The current follows the width and the reverse bias, not AS, AD, PS, PD or the gate voltage, so it is junction current along the gate edge. The array's switch wells now sit on vpark, and the lv ground switch, a 1 x 0.45 um thick-oxide NMOS that leaked 62 pA at VGS = 0, is now 0.3 x 1 um (4 pA). The I-state leak is 0.090 nA at ff_hot and the 5I-state leak 0.066 nA. The vq junctions in the vpark wells pass 111 pA more into vpark in the 5I state than in the I state, about 13 uV on every unselected unit, which raised the coarse charge errors at ff_hot from 0.010 and 0.008 to 0.016 and 0.014 of X in a run with this change alone. Thick-oxide PMOS switches (69 to 470 MOhm at the hot VBE) and lv NMOS switches (3 to 14 GOhm at ss_cold) were rejected, and wells on vq would put a well leak on vq that the kit models only through its deep n-well diode.
 
 Integrator settling at cold, high supply
----------------------------------------
+----------------------------------------
 
 At ss MOS, 1.32 V and -40 C with slow passives, a crossing outside the locked corners, integrator_step read 44.9 aC for the first cycle after a reset and 98.1 aC for the later ones (gain error +0.64%), and at ff MOS under the same conditions 22.4 and 46.7 aC. Splitting the charge on Ci into its terms showed that the first-cycle error is int_ota's settling alone. The diode-side booster node of its cascode (ga) sits at 0.84 V at 1.32 V, against 1.02 V at 1.08 V, swings 44 mV after a step and is still relaxing at the end of int, so the summing node is 0.03 mV off (about 0.45 mV at the output), with the sign of the step. int_ac there reads 91.2 dB and 83 degrees, so the loop gain is not the cause. The rest is the plate switch's dummy over-compensating at the full 1.32 V gate swing (+0.45 mV on Ci against +0.32 mV at 1.08 V). A 1 um switch left the first-cycle error at 47 aC, so no size of the switch cures it, and the fix belongs in the booster of int_ota. At ff MOS, 1.08 V and -40 C with slow passives the bench stopped on node vdd as the comparator latched at the first strobe, and the same deck passed that edge with chgtol = 1e-16 or with backward Euler, the pattern of 'Solver lost to NaN at edges that set no breakpoint'. These crossings stay in the open items.
 
