@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
      - CDS removes the amplifier offset from the charge but not from the comparator input. At the hot corners X is 2.6 mV from the k = 8 threshold.
      - blocks coarse_code at the hot corners
      - The comparator reference is the output held at the end of az. A wrong code is repaired from the final count (S3).
-     - coarse at every corner; Icarus sequencer test with comparator offset; make mismatch, where 4 of 20 samples at ff_hot read a wrong code from the comparator's own offset (up to 6.4 mV), which only the fine restart can repair.
+     - coarse at every corner; Icarus sequencer test with comparator offset; make mismatch, where 4 of 20 samples at ff_hot and 3 of 20 at ss_hot read a wrong code, mostly from the comparator's own offset (up to 6.4 mV), which only the fine restart can repair.
    * - R6
      - An lv ground switch off at VGS = 0 on the 1x node leaks 0.25 to 15 nA at 125 C.
      - blocks model_agreement at the hot corners

@@ -93,10 +93,10 @@ Conversion bench too short for a repeated fine run
 
 The conversions of `make corners` at ss_hot and ff_hot ran to the end of the bench (1.62 ms) with no solver error, but done never rose, so they have no figure. X lies within 0.03 of 8 there, so the fine run most likely ended with a count of 0, 1, 63 or 64 and was repeated with n moved by one, which takes another 64 cycles (1.28 ms) that the bench does not simulate. The Icarus test of the sequencer does the same at X = 8.999 with a coarse code of 8, in 138 clock periods against 73 without a repeat, and the bench ends after 81. A fixed end long enough for a repeat would add 80% to the run at tt, where no repeat happens. The bench must instead stop a set time after done rises (a stop condition on a delayed copy of done) and then read n and count. That change was not made in this revision, because the conversion at tt is the longest run of CI and must be proven again with it.
 
-Coarse code under mismatch at ff_hot
-------------------------------------
+Coarse code under mismatch at the hot corners
+---------------------------------------------
 
-With 20 fixed-seed mismatch samples at ff_hot, 4 coarse searches read a code one off outside the 0.02 band (n = 8 for X = 7.937 to 7.972, n = 7 for X = 8.038). In each of them the decision at k = 8 went against the sign of the comparator input, by up to 6.4 mV of input. Neither correlated double sampling nor the reference held at the end of az removes the comparator's own offset, and with its 2 x 0.13 um input pair that offset is several millivolts, while X lies within 0.2 of 8 at the hot corners, a few millivolts of residue. The plan repairs such a code in the fine conversion (review case S3), which is not yet shown with mismatch, since the conversion bench ends before a repeated fine run. The comparator's offset is not mended in this revision. A larger input pair or an offset-cancelled preamplifier is the fix to try, and it stays in the open items.
+With 20 fixed-seed mismatch samples at ff_hot, 4 coarse searches read a code one off outside the 0.02 band (n = 8 for X = 7.937 to 7.972, n = 7 for X = 8.038), and 3 of 20 at ss_hot. In all but one of them the decision at k = 8 went against the sign of the comparator input, by up to 6.4 mV of input. In the other (ss_hot sample 2) the charge of the step was off by about 0.04 of X, and its cause has not been found. Neither correlated double sampling nor the reference held at the end of az removes the comparator's own offset, and with its 2 x 0.13 um input pair that offset is several millivolts, while X lies within 0.2 of 8 at the hot corners, a few millivolts of residue. The plan repairs such a code in the fine conversion (review case S3), which is not yet shown with mismatch, since the conversion bench ends before a repeated fine run. The comparator's offset is not mended in this revision. A larger input pair or an offset-cancelled preamplifier is the fix to try, and it stays in the open items.
 
 Core device stopped the solver at ss_cold
 -----------------------------------------

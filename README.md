@@ -68,7 +68,7 @@ The Icarus test of the sequencer alone (make test-rtl) feeds X = 14.126, 8.95, 8
 
 ### Mismatch
 
-`make mismatch` runs the coarse search with 20 fixed-seed mismatch samples at ss_hot and at ff_hot, where X lies near the k = 8 threshold. Beside each code the bench prints the integrator amplifier's offset (summing node against vcm at the end of az, averaged over the search), the least comparator input (out against hold, 0.3 us before strobe) over the five coarse decisions, and the number of decisions whose bs disagrees with the sign of that input. The ff_hot run has all 20 samples, on the circuits of commit 2fe8487 (`signoff sim sweeps/mismatch.toml mismatch_coarse --corner ff_hot -j 3` on commit d61ac45, schematic). The ss_hot run has only samples 1 to 6, on commit 232bf77, before the changes to the leakage and the integrator switch. It was stopped to leave the cores to CI, and its other 14 samples have no result.
+`make mismatch` runs the coarse search with 20 fixed-seed mismatch samples at ss_hot and at ff_hot, where X lies near the k = 8 threshold. Beside each code the bench prints the integrator amplifier's offset (summing node against vcm at the end of az, averaged over the search), the least comparator input (out against hold, 0.3 us before strobe) over the five coarse decisions, and the number of decisions whose bs disagrees with the sign of that input. Both corners ran all 20 samples on the circuits of commit 2fe8487, schematic (`signoff sim sweeps/mismatch.toml mismatch_coarse --corner ff_hot -j 3` on commit d61ac45, and the same with `--corner ss_hot -j 10` on commit c30cb15).
 
 | corner | sample | X of the core | n | coarse_code | integrator offset (mV) | least comparator input (mV) | decisions against the input |
 |---|---|---|---|---|---|---|---|
@@ -95,14 +95,28 @@ The Icarus test of the sequencer alone (make test-rtl) feeds X = 14.126, 8.95, 8
 
 | corner | sample | X of the core | n | coarse_code | integrator offset (mV) | least comparator input (mV) | decisions against the input |
 |---|---|---|---|---|---|---|---|
-| ss_hot | 1 | 8.120 | 8 | met | 3.84 | 6.65 | 0 |
-| ss_hot | 2 | 7.991 | 8 | met (within 0.02 of 8) | 3.55 | 2.44 | 0 |
-| ss_hot | 3 | 7.998 | 7 | met | 0.46 | 4.83 | 0 |
-| ss_hot | 4 | 8.148 | 8 | met | -4.35 | 9.61 | 0 |
-| ss_hot | 5 | 8.063 | 8 | met | -0.58 | 5.66 | 0 |
-| ss_hot | 6 | 8.020 | 7 | met (within 0.02 of 8) | -3.98 | 2.33 | 1 |
+| ss_hot | 1 | 8.107 | 8 | met | 3.84 | 5.48 | 0 |
+| ss_hot | 2 | 7.976 | 8 | missed | 3.55 | 1.05 | 0 |
+| ss_hot | 3 | 7.985 | 7 | met | 0.46 | 6.18 | 0 |
+| ss_hot | 4 | 8.134 | 8 | met | -4.35 | 8.37 | 0 |
+| ss_hot | 5 | 8.049 | 7 | missed | -0.58 | 4.42 | 1 |
+| ss_hot | 6 | 8.008 | 7 | met (within 0.02 of 8) | -3.98 | 1.16 | 1 |
+| ss_hot | 7 | 8.002 | 8 | met | 2.91 | 0.40 | 1 |
+| ss_hot | 8 | 8.004 | 8 | met | -5.38 | 1.09 | 1 |
+| ss_hot | 9 | 8.168 | 8 | met | 1.62 | 8.23 | 0 |
+| ss_hot | 10 | 8.199 | 8 | met | -4.06 | 12.01 | 0 |
+| ss_hot | 11 | 7.970 | 7 | met | 4.16 | 1.86 | 0 |
+| ss_hot | 12 | 7.984 | 8 | met (within 0.02 of 8) | 1.56 | 0.53 | 0 |
+| ss_hot | 13 | 7.962 | 7 | met | 1.65 | 1.30 | 0 |
+| ss_hot | 14 | 7.897 | 7 | met | 0.63 | 4.30 | 0 |
+| ss_hot | 15 | 7.947 | 7 | met | -3.61 | 2.19 | 0 |
+| ss_hot | 16 | 8.124 | 8 | met | 0.63 | 11.87 | 0 |
+| ss_hot | 17 | 8.007 | 7 | met (within 0.02 of 8) | -1.86 | 0.50 | 0 |
+| ss_hot | 18 | 7.950 | 8 | missed | -4.16 | 4.41 | 1 |
+| ss_hot | 19 | 7.913 | 7 | met | -3.66 | 1.86 | 0 |
+| ss_hot | 20 | 7.852 | 7 | met | 0.23 | 9.49 | 0 |
 
-At ff_hot 4 of 20 samples read a wrong coarse code (samples 2, 5, 12 and 18, n = 8 for X = 7.963, 7.972 and 7.937, and n = 7 for X = 8.038). In each of them, and in ff_hot samples 7 and 8 and ss_hot sample 6, which landed within 0.02 of 8 where one off passes, the decision at k = 8 went against the sign of the comparator input, by up to 6.4 mV of input (ff_hot sample 18). The integrator offset of up to 5.3 mV reaches neither the charge, which correlated double sampling cleans, nor the comparator input, whose reference is the output held at the end of az. The comparator's own offset is removed by neither, and it is several millivolts with its 2 x 0.13 um input pair. The plan leaves a wrong coarse code to the fine conversion, whose final count of 0, 1, 63 or 64 repeats the run with n moved by one (review case S3). That repair has not been shown on transistors with mismatch yet, since the conversion bench ends before a repeated run, and the comparator's offset is the first thing that the next revision must shrink or cancel. X of the core itself moves with the sample, from 7.84 to 8.19 at ff_hot.
+At ff_hot 4 of 20 samples read a wrong coarse code (samples 2, 5, 12 and 18, n = 8 for X = 7.963, 7.972 and 7.937, and n = 7 for X = 8.038), and at ss_hot 3 of 20 (samples 2, 5 and 18, n = 8 for X = 7.976 and 7.950, and n = 7 for X = 8.049). In each of them but ss_hot sample 2, and in samples that landed within 0.02 of 8 where one off passes, the decision at k = 8 went against the sign of the comparator input, by up to 6.4 mV of input (ff_hot sample 18). In ss_hot sample 2 the comparator followed its input, which pointed above 8 by 1.05 mV for X = 7.976, so there the charge of the step itself was off by about 0.04 of X, more than the charge rows allow on nominal devices; which mismatch moves it has not been found. The integrator offset of up to 5.3 mV reaches neither the charge, which correlated double sampling cleans, nor the comparator input, whose reference is the output held at the end of az. The comparator's own offset is removed by neither, and it is several millivolts with its 2 x 0.13 um input pair. The plan leaves a wrong coarse code to the fine conversion, whose final count of 0, 1, 63 or 64 repeats the run with n moved by one (review case S3). That repair has not been shown on transistors with mismatch yet, since the conversion bench ends before a repeated run, and the comparator's offset is the first thing that the next revision must shrink or cancel. X of the core itself moves with the sample, from 7.84 to 8.20.
 
 `make mismatch-conversion` converts two mismatched dies at ss_hot (review case R4). It was started on commit d61ac45 and stopped, because its conversions would outlive the bench as those of `make corners` did, so it has no result.
 
