@@ -67,6 +67,9 @@ let later_judged = 0
 let fit_cross = 0
 let fit_square = 0
 let stored_before = 0
+let margin = 1
+let wrong = 0
+let offset_sum = 0
 let period = 3
 while period <= 13
   let index_az = floor((5u + period*20u + 9.7u)/0.1u + 0.5)
@@ -101,33 +104,27 @@ while period <= 13
     end
   end
   echo "cycle $&period: k = $&units, reset before = $&reset_before, step = $&step V, expected = $&expected V, error = $&error_x of X"
+
+  * comparator input at each coarse decision (out against the reference held at the end of az),
+  * the decisions against its sign, and the integrator offset at the end of az
+  if period le 12
+    let offset_sum = offset_sum + v(xdut.xadc.sum)[index_az] - v(xdut.xadc.vcm)[index_az]
+    let index_next_az = floor((5u + (period + 1)*20u + 9.7u)/0.1u + 0.5)
+    let step_ends = (v(xdut.xadc.rst_int)[index_next_az] gt 0.6) + (period eq 12)
+    if step_ends gt 0
+      let index_decided = floor((5u + (period + 1)*20u + 0.4u)/0.1u + 0.5)
+      let input = v(xdut.xadc.out)[index_int] - v(xdut.xadc.hold)[index_int]
+      let decision = v(xdut.xadc.bs)[index_decided] gt 0.6
+      let margin = (abs(input) lt margin)*abs(input) + (abs(input) ge margin)*margin
+      let wrong = wrong + (decision ne (input gt 0))
+      echo "decision after cycle $&period: comparator input = $&input V, bs = $&decision"
+    end
+  end
   let stored_before = stored
   let period = period + 1
 end
 let gain_error_pct = 100*(fit_cross/fit_square - 1)
 
-* comparator input at each coarse decision (out against the reference held at the end of az),
-* the decisions against its sign, and the integrator offset at the end of az
-let margin = 1
-let wrong = 0
-let offset_sum = 0
-let period = 3
-while period <= 12
-  let index_az = floor((5u + period*20u + 9.7u)/0.1u + 0.5)
-  let index_rise = floor((5u + (period + 1)*20u - 0.3u)/0.1u + 0.5)
-  let index_decided = floor((5u + (period + 1)*20u + 0.4u)/0.1u + 0.5)
-  let index_next_az = floor((5u + (period + 1)*20u + 9.7u)/0.1u + 0.5)
-  let offset_sum = offset_sum + v(xdut.xadc.sum)[index_az] - v(xdut.xadc.vcm)[index_az]
-  let step_ends = (v(xdut.xadc.rst_int)[index_next_az] gt 0.6) + (period eq 12)
-  if step_ends gt 0
-    let input = v(xdut.xadc.out)[index_rise] - v(xdut.xadc.hold)[index_rise]
-    let decision = v(xdut.xadc.bs)[index_decided] gt 0.6
-    let margin = (abs(input) lt margin)*abs(input) + (abs(input) ge margin)*margin
-    let wrong = wrong + (decision ne (input gt 0))
-    echo "decision after cycle $&period: comparator input = $&input V, bs = $&decision"
-  end
-  let period = period + 1
-end
 let decision_margin_mv = margin*1e3
 let integrator_offset_mv = offset_sum/10*1e3
 let first_cycle_error_x = abs(first_worst)
