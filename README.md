@@ -62,7 +62,7 @@ The conversion at tt runs the coarse search and both halves of the fine conversi
 
 ### Conversions at the other corners
 
-`make corners` converts at ss_cold, ss_hot and ff_hot. It ran on commit 232bf77, beside up to 14 other simulations on 8 cores, and gave no figure at any of the three corners. At ss_hot and ff_hot the run reached the bench's fixed end at 1.62 ms without done. X lies within 0.03 of 8 there, so the fine run most likely ended with an extreme count and was repeated with n moved by one, which needs 64 more cycles than the bench simulates (Design failures, 'Conversion bench too short for a repeated fine run'). At ss_cold the run had not finished after signoff's 110-minute limit. The three stay in signoff/pending until the bench stops a set time after done.
+`make corners` converts at ss_cold, ss_hot and ff_hot. It ran on commit 232bf77, beside up to 14 other simulations on 8 cores, and gave no figure at any of the three corners. At ss_hot and ff_hot the run reached the bench's fixed end at 1.62 ms without done, so its measure of done failed and signoff voided both runs. X lies within 0.03 of 8 there, so the fine run most likely ended with an extreme count and was repeated with n moved by one, which needs 64 more cycles than the bench simulates (Design failures, 'Conversion bench too short for a repeated fine run'). At ss_cold the run had not finished after signoff's 110-minute limit. The three stay in signoff/pending until the bench stops a set time after done.
 
 The Icarus test of the sequencer alone (make test-rtl) feeds X = 14.126, 8.95, 8.999, 7.95 (also with a comparator offset that makes the coarse code 8), 21.5, 7.9, 16.001, 12.03 and 10.5 through both halves of the fine conversion with a behavioural integrator, and reports failures = 0 and unknown_outputs = 0 after reset.
 
@@ -146,15 +146,15 @@ Each block's shortest bench ran once, outside CI, at nine crossings of the speci
 | base_current_error (C) | 0.05 | 0.0047 | 0.0030 | 0.0039 | 0.0039 | 0.0039 | 0.0039 | 0.0047 | 0.0031 | 0.0046 |
 | supply_sensitivity (C/V, stretch) | 0.3 | 0.258 | 0.145 | 0.269 | 0.277 | 0.250 | 0.187 | 0.239 | 0.048 | 0.239 |
 | integrator_phase_margin (deg) | 55 min | 82.7 | 76.5 | 81.5 | 83.2 | 81.0 | 78.4 | 86.1 | 81.6 | 86.7 |
-| switch_charge_first_cycle (aC) | 35 | 44.9 | 25.9 | 9.9 | 6.2 | 13.6 | 16.6 | stopped | 14.9 | 22.4 |
-| switch_charge_later_cycles (aC) | 35 | 98.1 | 29.7 | 34.2 | 21.2 | 11.1 | 15.8 | stopped | 17.6 | 46.7 |
+| switch_charge_first_cycle (aC) | 35 | 44.9 | 25.9 | 9.9 | 6.2 | 13.6 | 16.6 | voided | 14.9 | 22.4 |
+| switch_charge_later_cycles (aC) | 35 | 98.1 | 29.7 | 34.2 | 21.2 | 11.1 | 15.8 | voided | 17.6 | 46.7 |
 | least gap between clock events (us) | 0.1 min | 0.350 | 0.108 | 0.288 | 0.232 | 0.173 | 0.143 | 0.309 | 0.119 | 0.290 |
 | vq_leakage_i (nA) | 0.2 | 0.00006 | 0.060 | 0.0005 | 0.0001 | 0.062 | 0.057 | 0.001 | 0.078 | 0.0005 |
 | vq_leakage_5i (nA) | 1 | 0.00005 | 0.084 | 0.0005 | 0.0001 | 0.079 | 0.072 | 0.001 | 0.058 | 0.0004 |
 
 phase_order holds at every crossing. The comparator and vcm_ref appear only in the whole channel, whose coarse search ran at two crossings. At ss_cold_high it reads n = 21 for X = 21.437 with the first cycle after a reset 0.0193 of X off and the later ones 0.0096 (commit 2fe8487), within the 0.02 of the charge rows with little margin, and at ff_hot_low n = 7 for X = 7.985 with 0.0030 and 0.0033 (commit 0887ffc).
 
-Three blocks failed at a crossing. The start-up circuit stayed on at ff_cold_high and held vp against the amplifier (startup_error 388 uV), because its sink there outgrew a copy of one loop unit. Its copy is now four units wide, and that crossing is kept as a row in signoff/crossed.toml, which CI runs (Design failures, 'Start-up circuit stayed on at fast, cold and high supply'). The integrator-alone bench misses both switch-charge rows at ss_cold_high and the later-cycle row at ff_cold_high, and stopped at ff_wcs_cold with "timestep too small" at a clock edge, so that crossing has no figure. At ss_cold_high most of the error is the settling of int_ota's cascode booster at 1.32 V and -40 C, which no size of the switch cures (Design failures, 'Integrator settling at cold, high supply'). These stay in signoff/pending with their figures. The nominal amplifier offset of up to 48 uV at the hot crossings is a systematic offset that both chop phases share, so the chopper does not remove it.
+Three blocks failed at a crossing. The start-up circuit stayed on at ff_cold_high and held vp against the amplifier (startup_error 388 uV), because its sink there outgrew a copy of one loop unit. Its copy is now four units wide, and that crossing is kept as a row in signoff/crossed.toml, which CI runs (Design failures, 'Start-up circuit stayed on at fast, cold and high supply'). The integrator-alone bench misses both switch-charge rows at ss_cold_high and the later-cycle row at ff_cold_high, and its run at ff_wcs_cold was voided by an ngspice error ("timestep too small" at a clock edge), so that crossing has no figure. At ss_cold_high most of the error is the settling of int_ota's cascode booster at 1.32 V and -40 C, which no size of the switch cures (Design failures, 'Integrator settling at cold, high supply'). These stay in signoff/pending with their figures. The nominal amplifier offset of up to 48 uV at the hot crossings is a systematic offset that both chop phases share, so the chopper does not remove it.
 
 ## Operation
 
