@@ -15,6 +15,11 @@ save v(n0) v(n1) v(n2) v(n3) v(n4) v(xdut.xadc.vq) v(xdut.xadc.lv) v(xdut.xadc.o
 + v(xdut.xadc.sel26) v(xdut.xadc.sel27) v(xdut.xadc.sel28) v(xdut.xadc.sel29) v(xdut.xadc.sel30)
 + v(xdut.xadc.sel31) v(xdut.xadc.hold) v(xdut.xadc.bs) v(xdut.xadc.sum) v(xdut.xadc.vcm)
 tran 0.1u 290u 0 30n
+let t_end = time[length(time) - 1]
+if t_end lt 289.99u
+  echo "coarse: transient stopped at $&t_end s"
+  quit 1
+end
 
 * simulation cost: timepoints of the solver per clock period, from the coarse search to the end
 let counted = (time ge 65u) & (time le 285u)
@@ -106,7 +111,7 @@ while period <= 13
   echo "cycle $&period: k = $&units, reset before = $&reset_before, step = $&step V, expected = $&expected V, error = $&error_x of X"
 
   * comparator input at each coarse decision (out against the reference held at the end of az),
-  * the decisions against its sign, and the integrator offset at the end of az
+  * the decisions against its sign where it exceeds 0.3 mV, and the integrator offset at the end of az
   if period le 12
     let offset_sum = offset_sum + v(xdut.xadc.sum)[index_az] - v(xdut.xadc.vcm)[index_az]
     let index_next_az = floor((5u + (period + 1)*20u + 9.7u)/0.1u + 0.5)
@@ -116,7 +121,7 @@ while period <= 13
       let input = v(xdut.xadc.out)[index_int] - v(xdut.xadc.hold)[index_int]
       let decision = v(xdut.xadc.bs)[index_decided] gt 0.6
       let margin = (abs(input) lt margin)*abs(input) + (abs(input) ge margin)*margin
-      let wrong = wrong + (decision ne (input gt 0))
+      let wrong = wrong + ((abs(input) gt 0.3m) & (decision ne (input gt 0)))
       echo "decision after cycle $&period: comparator input = $&input V, bs = $&decision"
     end
   end

@@ -3,14 +3,24 @@ bitzoom whole channel: coarse search and 64-cycle fine conversion
 
 .include ../spice/channel_stimulus.sp
 
+* delayed copy of done that ends the run; the fixed end leaves room for a repeated fine run
+rdone done done_late 1meg
+cdone done_late 0 2p
+
 .include ../spice/solver.sp
 .control
 set num_threads=1
 save v(done) v(n0) v(n1) v(n2) v(n3) v(n4) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(xdut.xadc.vq) i(vsupply)
-tran 0.1u 1.62m 0 30n
+stop when v(done_late) gt 0.6
+tran 0.1u 3.2m 0 30n
 
 * result
+let t_done = -1
 meas tran t_done when v(done)=0.6 rise=1
+if t_done lt 0
+  echo "conversion: done never rose"
+  quit 1
+end
 let t_read = t_done + 1u
 meas tran b_n0 find v(n0) at=$&t_read
 meas tran b_n1 find v(n1) at=$&t_read

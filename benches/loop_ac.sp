@@ -45,6 +45,11 @@ foreach phase 0 1
   end
   alter vhold dc = 0
   tran 20n 80u 0 30n
+  let t_end = time[length(time) - 1]
+  if t_end lt 79.99u
+    echo "loop_ac: transient of chop phase $phase stopped at $&t_end s"
+    quit 1
+  end
   let vtop = v(vsupply)[length(v(vsupply)) - 1]
   set vtopv = "$&vtop"
   let vpend = v(vp)[length(v(vp)) - 1]
@@ -72,8 +77,21 @@ foreach phase 0 1
   let loop = -gain * zload / (zload + zdrive)
   let loopdb = db(loop)
   let loopdeg = 180 / pi * cph(loop)
+  let f_end = real(frequency[length(frequency) - 1])
+  if f_end lt 99.9meg
+    echo "loop_ac: ac run of chop phase $phase stopped at $&f_end Hz"
+    quit 1
+  end
+
+  * a failed meas keeps the value of the previous phase, so clear both first
+  let crossover = -1
+  let phase_at = 1000
   meas ac crossover when loopdb=0
   meas ac phase_at find loopdeg at=crossover
+  if (crossover le 0) | (phase_at ge 1000)
+    echo "loop_ac: no unity-gain crossover in chop phase $phase"
+    quit 1
+  end
   let pm = 180 + phase_at
   let ugf = crossover / 1e3
   echo "pm_deg = $&pm"

@@ -42,10 +42,25 @@ while i < 4
     reset
   end
   tran 0.1u 200u 0 30n
+  let t_end = time[length(time) - 1]
+  if t_end lt 199.99u
+    echo "supply_sensitivity: run $&i stopped at $&t_end s"
+    quit 1
+  end
+
+  * a failed meas keeps the value of the previous run, so clear each first
+  let one_a = 0
+  let five_a = 0
+  let one_b = 0
+  let five_b = 0
   meas tran one_a avg v(vq) from=70u to=80u
   meas tran five_a avg v(vq) from=110u to=120u
   meas tran one_b avg v(vq) from=150u to=160u
   meas tran five_b avg v(vq) from=190u to=200u
+  if (one_a eq 0) | (five_a eq 0) | (one_b eq 0) | (five_b eq 0)
+    echo "supply_sensitivity: a level of run $&i was not measured"
+    quit 1
+  end
   let vbe_one = (one_a + one_b)/2
   let vbe_five = (five_a + five_b)/2
   let x[i] = vbe_one/(vbe_five - vbe_one)

@@ -27,16 +27,16 @@ T {dem picks the single source, one step per cycle over the six} -400 -600 0 0 0
 T {p = mv xor inv swaps the two buses between q and the dump} -400 -570 0 0 0.3 0.3 {}
 T {source steering} 0 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 -440 0 0 {name=MS[0:5] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {0.5/0.13: 20 mV at 5 x 200 nA, pmos so an off switch sees vgs > 0} 90 -480 0 0 0.2 0.2 {}
+T {0.5/0.13: 20 mV at 5 x 200 nA, pmos so an off switch sees vgs > 0; wells on vpark, since a p+ edge on q's path in a well at vdd leaks 0.1 to 0.2 na at ff_hot} 90 -480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 60 -470 0 1 {name=l1 lab=src0,src1,src2,src3,src4,src5}
 C {lab_pin.sym} 20 -440 0 0 {name=l2 lab=demb0,demb1,demb2,demb3,demb4,demb5}
 C {lab_pin.sym} 60 -410 0 1 {name=l3 lab=single}
-C {lab_pin.sym} 60 -440 0 1 {name=l4 lab=vdd}
+C {lab_pin.sym} 60 -440 0 1 {name=l4 lab=vpark}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 -340 0 0 {name=MF[0:5] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 60 -370 0 1 {name=l5 lab=src0,src1,src2,src3,src4,src5}
 C {lab_pin.sym} 20 -340 0 0 {name=l6 lab=dem0,dem1,dem2,dem3,dem4,dem5}
 C {lab_pin.sym} 60 -310 0 1 {name=l7 lab=five}
-C {lab_pin.sym} 60 -340 0 1 {name=l8 lab=vdd}
+C {lab_pin.sym} 60 -340 0 1 {name=l8 lab=vpark}
 T {dem complements} 0 -250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 -180 0 0 {name=MDP[0:5] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 60 -210 0 1 {name=l9 lab=vdd}
@@ -54,22 +54,22 @@ T {1/0.13: carries up to 1 uA, vgs down to -0.45 V at 125 C} 490 -480 0 0 0.2 0.
 C {lab_pin.sym} 460 -470 0 1 {name=l17 lab=single}
 C {lab_pin.sym} 420 -440 0 0 {name=l18 lab=p}
 C {lab_pin.sym} 460 -410 0 1 {name=l19 lab=vq}
-C {lab_pin.sym} 460 -440 0 1 {name=l20 lab=vdd}
+C {lab_pin.sym} 460 -440 0 1 {name=l20 lab=vpark}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 -340 0 0 {name=MSD l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 460 -370 0 1 {name=l21 lab=single}
 C {lab_pin.sym} 420 -340 0 0 {name=l22 lab=pb}
 C {lab_pin.sym} 460 -310 0 1 {name=l23 lab=dump}
-C {lab_pin.sym} 460 -340 0 1 {name=l24 lab=vdd}
+C {lab_pin.sym} 460 -340 0 1 {name=l24 lab=vpark}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 -240 0 0 {name=MFQ l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 460 -270 0 1 {name=l25 lab=five}
 C {lab_pin.sym} 420 -240 0 0 {name=l26 lab=pb}
 C {lab_pin.sym} 460 -210 0 1 {name=l27 lab=vq}
-C {lab_pin.sym} 460 -240 0 1 {name=l28 lab=vdd}
+C {lab_pin.sym} 460 -240 0 1 {name=l28 lab=vpark}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 -140 0 0 {name=MFD l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 460 -170 0 1 {name=l29 lab=five}
 C {lab_pin.sym} 420 -140 0 0 {name=l30 lab=p}
 C {lab_pin.sym} 460 -110 0 1 {name=l31 lab=dump}
-C {lab_pin.sym} 460 -140 0 1 {name=l32 lab=vdd}
+C {lab_pin.sym} 460 -140 0 1 {name=l32 lab=vpark}
 T {bipolar devices, each a separate instance; self-heating off: a few mK at 0.5 uW, and it stalls the solver when cold} 800 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 840 -440 0 0 {name=QQ model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 T {q: the measured device} 890 -470 0 0 0.2 0.2 {}
