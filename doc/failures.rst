@@ -91,7 +91,7 @@ At ss MOS, 1.32 V and -40 C with slow passives, a crossing outside the locked co
 Conversion bench too short for a repeated fine run
 --------------------------------------------------
 
-The conversions of `make corners` at ss_hot and ff_hot ran to the end of the bench (1.62 ms) with no solver error, but done never rose, so they have no figure. X lies within 0.03 of 8 there, so the fine run most likely ended with a count of 0, 1, 63 or 64 and was repeated with n moved by one, which takes another 64 cycles (1.28 ms) that the bench does not simulate. The Icarus test of the sequencer does the same at X = 8.999 with a coarse code of 8, in 138 clock periods against 73 without a repeat, and the bench ends after 81. A fixed end long enough for a repeat would add 80% to the run at tt, where no repeat happens. The bench must instead stop a set time after done rises (a stop condition on a delayed copy of done) and then read n and count. That change was not made in this revision, because the conversion at tt is the longest run of CI and must be proven again with it.
+The conversions of `make corners` at ss_hot and ff_hot ran to the end of the bench (1.62 ms) with no solver error, but done never rose, so they have no figure. X lies within 0.03 of 8 there, so the fine run most likely ended with a count of 0, 1, 63 or 64 and was repeated with n moved by one, which takes another 64 cycles (1.28 ms) that the bench does not simulate. The Icarus test of the sequencer does the same at X = 8.999 with a coarse code of 8, in 138 clock periods against 73 without a repeat, and the bench ends after 81. A fixed end long enough for a repeat would add 80% to the run at tt, where no repeat happens. The bench now stops on a copy of done delayed by an RC of 2 us in the bench, about 1.4 us after done rises, and reads n and count 1 us after done. Its fixed end of 3.2 ms leaves room for a repeated fine run, and a run in which done never rises prints no figure.
 
 Coarse code under mismatch at the hot corners
 ---------------------------------------------
@@ -128,3 +128,13 @@ The stops in 'Core device stopped the solver at ss_cold', 'New clock order stopp
 A VBIC device in the bias loop is needed for the failure. With the two core devices replaced by ideal diodes, the startup bench passed in every variant, and in the whole channel the stop moved to the bipolar core's Q. No change to the npn13G2 model card, each tried on a copy of the kit's file in five variants of the startup bench, removed it in all five: parasitic transistor currents or capacitances off, qco, rci or gamm at zero, the non-ideal base currents off, a nonzero ikp (the card has '.00E-04', which gives zero), or small base resistances. Neither did a 0.2 V source between collector and base of every npn13G2, 1 pF on the core nodes, Nx of 2 or 4, cshunt, rshunt from 1e9 to 1e11 ohm, abstol from 1e-13 to 1e-9 or itl4 = 200. Shorter steps do remove it: trtol = 1, reltol = 1e-5, chgtol = 1e-16, a 50 ns step limit and backward Euler each passed all six variants of that bench. The kit lists the same stop as an open issue ('Convergence issues in transient simulation with switched HBT devices'), where steps below 30 ns converged.
 
 In the whole channel, which already runs with trtol = 1, a step limit alone was not enough. With 50 ns the new clock chain ran the coarse search at tt and ff_hot but stopped at ss_hot at 16 us, and with 30 ns it stopped at ss_cold at 98 us and in the conversion at tt at 335.6 us, just as a cell of the chain fired after the clock fall. A limit of 100 ns, xtrtol = 7 with a limit, and chgtol = 1e-15 with xtrtol = 7 stopped earlier. The whole-channel benches and clock_order now run with reltol = 1e-5 and steps of at most 30 ns, which passed both of those stops. Every bench now shares that setting from one include (spice/solver.sp), the block benches of the core included, which had run with backward Euler. With it every block bench ran to its end at the four corners. amp_settling read 4.5 uV at ss_cold against 7.7 uV with backward Euler, and the other figures moved by a few percent at most. The step limit alone costs 667 timepoints a clock period, so simulation_cost (500) cannot be met while the kit's npn13G2 needs it.
+
+Leakage of bipolar_core's switches into vq
+------------------------------------------
+
+The leakage bench held only the capacitor array and lv. bipolar_core's steering switches (1 um) and DEM switches (0.5 um) are lv PMOS devices on Q's path, and their wells sat on vdd. With bipolar_core in the bench, its source nodes held at the level of the bus that each feeds and Q's own diode current taken off the ammeter from its device currents, the I-state leak read 0.512 nA at ff_hot and 0.292 nA at ss_hot against 0.2 nA (leakage bench with the previous bipolar_core, schematic). The wells of the twelve DEM switches and the four steering switches now sit on vpark, as the array's do, so their p+ junctions on vq and on the two buses see almost no bias. The I-state leak is 0.0096 nA at ff_hot and 0.028 nA at ss_hot. In the 5I state vq sits dVBE above the wells, so those junctions are about 58 mV forward, and the 5I-state leak rose from 0.149 to 0.203 nA at ff_hot, within its 1 nA budget. The lower well also lowers the threshold of the switches, which helps their drive at ss_cold.
+
+Benches that kept the figures of a failed run
+---------------------------------------------
+
+supply_sensitivity and loop_ac ran several analyses in one deck and never checked that each reached its end. A meas that fails keeps the value of the run before, so a later run that stopped would have read 0 C/V of sensitivity, or a second chop phase with the first phase's crossover. Each run's last time point or frequency is now checked, each measured value is cleared before its meas, and a run that stops or a measure that fails ends the deck with an error, so it leaves no figure. coarse and conversion check their end in the same way.
