@@ -9,7 +9,7 @@ XSCHEM_SETTINGS := set top_is_subckt 1; set undo_type memory
 SIM_NETLISTS := $(LEAVES:%=build/sim/%.spice)
 LVS_NETLISTS := $(LEAVES:%=build/lvs/%.spice)
 
-.PHONY: all netlists rtl test test-rtl signoff typical corners mismatch mismatch-conversion clean
+.PHONY: all netlists rtl test test-rtl signoff typical corners mismatch mismatch-conversion tracking clean
 
 all: netlists rtl
 
@@ -45,6 +45,9 @@ mismatch: all
 
 mismatch-conversion: all
 	signoff sim sweeps/mismatch.toml mismatch_conversion --samples 2 -j 2 --out build/mismatch_conversion
+
+tracking: all
+	signoff sim sweeps/tracking.toml tracking --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/tracking
 
 test: all test-rtl signoff
 

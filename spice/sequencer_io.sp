@@ -1,23 +1,25 @@
 * sequencer co-simulated in icarus, with kit buffers on the lines into the analog blocks
 
-.subckt sequencer_io vdd vss clk_s rst_n start bs chop dem0 dem1 dem2 dem3 dem4 dem5
+.subckt sequencer_io vdd vss clk_s rst_n start track n_start0 n_start1 n_start2 n_start3 n_start4 bs
++ chop dem0 dem1 dem2 dem3 dem4 dem5
 + sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16
 + sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
-+ inv swap_ci rst_int n0 n1 n2 n3 n4 count0 count1 count2 count3 count4 count5 count6 done
++ inv swap_ci rst_int n0 n1 n2 n3 n4 count0 count1 count2 count3 count4 count5 count6 done edge
 
 * inputs: one threshold at mid supply, so that no edge passes through an unknown state
 * (icarus would take 0-x-1 as two rising edges)
-ainputs [clk_s rst_n start bs] [d_clk_s d_rst_n d_start d_bs] sequencer_in
+ainputs [clk_s rst_n start track n_start0 n_start1 n_start2 n_start3 n_start4 bs]
++ [d_clk_s d_rst_n d_start d_track d_n_start0 d_n_start1 d_n_start2 d_n_start3 d_n_start4 d_bs] sequencer_in
 .model sequencer_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 * icarus packs each vector port most significant bit first
-asequencer [d_clk_s d_rst_n d_start d_bs]
+asequencer [d_clk_s d_rst_n d_start d_track d_n_start4 d_n_start3 d_n_start2 d_n_start1 d_n_start0 d_bs]
 + [d_chop d_dem5 d_dem4 d_dem3 d_dem2 d_dem1 d_dem0
 +  d_sel31 d_sel30 d_sel29 d_sel28 d_sel27 d_sel26 d_sel25 d_sel24 d_sel23 d_sel22 d_sel21
 +  d_sel20 d_sel19 d_sel18 d_sel17 d_sel16 d_sel15 d_sel14 d_sel13 d_sel12 d_sel11 d_sel10
 +  d_sel9 d_sel8 d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1
 +  d_inv d_swap_ci d_rst_int d_n4 d_n3 d_n2 d_n1 d_n0
-+  d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0 d_done] sequencer_rtl
++  d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0 d_done d_edge] sequencer_rtl
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 
 * lines into the analog blocks: bridge, then a kit buffer
@@ -76,7 +78,7 @@ xswap swap_ci a_swap_ci vdd vss sg13g2_buf_1
 xrst rst_int a_rst_int vdd vss sg13g2_buf_1
 
 * result lines are observed by the bench only
-aresult [d_n0 d_n1 d_n2 d_n3 d_n4 d_count0 d_count1 d_count2 d_count3 d_count4 d_count5 d_count6 d_done]
-+ [n0 n1 n2 n3 n4 count0 count1 count2 count3 count4 count5 count6 done] sequencer_out
+aresult [d_n0 d_n1 d_n2 d_n3 d_n4 d_count0 d_count1 d_count2 d_count3 d_count4 d_count5 d_count6 d_done d_edge]
++ [n0 n1 n2 n3 n4 count0 count1 count2 count3 count4 count5 count6 done edge] sequencer_out
 
 .ends
