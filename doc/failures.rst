@@ -138,3 +138,8 @@ Benches that kept the figures of a failed run
 ---------------------------------------------
 
 supply_sensitivity and loop_ac ran several analyses in one deck and never checked that each reached its end. A meas that fails keeps the value of the run before, so a later run that stopped would have read 0 C/V of sensitivity, or a second chop phase with the first phase's crossover. Each run's last time point or frequency is now checked, each measured value is cleared before its meas, and a run that stops or a measure that fails ends the deck with an error, so it leaves no figure. coarse and conversion check their end in the same way.
+
+Saturated fine run hidden by the comparator offset
+--------------------------------------------------
+
+In the Icarus test, X = 21.30 with a comparator offset of +1.35 fine steps read n = 20 and count = 62, 0.33 of X off. The fine run was repeated only when its count was at most 1 or exactly 63. The swap of Ci at the polarity change carried the first half's end state, near the offset, into the inverted half, where the threshold sits at the opposite sign, so the count kept about one step of error for every step of offset, and a saturated run ended at 2 or 62, inside the end test. Near an integer, a half whose state had to climb at the small fraction never reached the threshold at all. On a sweep of X over five integers with offsets up to two steps either way, the previous sequencer missed 92 of 459 conversions by more than 0.04 of X, the worst by 1.03. Ci is now reset at the start of each half, so the offset cancels between the halves. A half whose decision has not changed after eight cycles moves with k = n - 1 or n + 2 until it does, and count is the sum of k - n. The test reads a worst error of 0.030 of X over the sweep in normal and tracking mode, and saturated runs end at 0, 1, 63 or 64 again. The cost is the quantization bound with no offset, which grows from 1/64 to 2/64 of X.
