@@ -166,7 +166,9 @@ The bipolar core takes dVBE from a single device Q. In one phase one unit source
 
 The integrator is single-ended with correlated double sampling. The summing-side plate of Ci stays on the summing node, and only the output-side plate switches. In az the amplifier is in unity gain and the output-side plate floats. In int it returns to the output and Ci closes the loop, and the left plates of the units move, so each unit moves C (V_int - V_az) onto Ci without the amplifier offset. In a normal cycle with k units selected the output moves by (C/Ci)(VBE - k dVBE). A Ci reset keeps the output-side plate on the output in the reset window of az, when the output equals the summing node, so Ci enters int empty. swap_ci exchanges the roles of the two plates once per conversion, break-before-make. The comparator compares the output with its value held at the end of az (hold). It is a double-tail latch with an integrating preamplifier, sampling capacitors on both inputs and an SR latch that keeps bs until the next strobe.
 
-The coarse search tries k = 16, 8, 4, 2 and 1 on top of the code found so far. Each step resets Ci and integrates two cycles, one in each chop phase. The fine conversion runs 64 cycles with k = n + (bs XOR inv). The last 32 cycles run inverted (inv = 1) with Ci reversed (swap_ci), which cancels constant charge errors. count is the sum of (bs XOR inv), and X = n + count/64. A fine run that ends with count at 0, 1, 63 or 64 is repeated once with n moved by one, and the result with the less extreme count is kept.
+The coarse search tries k = 16, 8, 4, 2 and 1 on top of the code found so far. Each step resets Ci and integrates two cycles, one in each chop phase. The fine conversion runs two halves of 32 cycles, each from a Ci reset, the second inverted (inv = 1) with Ci reversed (swap_ci), which cancels constant charge errors. In each cycle k = n + d with d = bs XOR inv, except that the first cycle after a reset uses k = n, and a half whose decision has not changed after eight cycles moves with k = n - 1 or n + 2 until it does. count is the sum of k - n, and X = n + count/64. Since each half starts from zero and ends near the comparator's threshold, the comparator offset cancels between the halves, and the travel cycles bring the state to the threshold within the half even near an integer. A fine run that ends with count at 0, 1, 63 or 64 is repeated once with n moved by one, and the result with the less extreme count is kept.
+
+In tracking mode (track high at start) the coarse search is skipped and the fine run starts from n_start, the n of an earlier conversion. It is not repeated. A count at 0, 1, 63 or 64 raises edge, and the host moves n_start by one for the next conversion. A tracking conversion takes 64 clock periods.
 
 ### Clock phases
 
@@ -192,16 +194,19 @@ Each event is derived from the one before it by a chain of current-starved stage
 | clk_s | in | 1 | clock from clock_phases |
 | rst_n | in | 1 | asynchronous reset, active low |
 | start | in | 1 | a rising start begins a conversion from idle |
+| track | in | 1 | at a rising start, skip the coarse search and convert once from n_start |
+| n_start | in | 5 | n of a tracking conversion |
 | bs | in | 1 | comparator decision |
 | chop | out | 1 | bias amplifier chop phase, toggles every cycle |
 | dem | out | 6 | one-hot, the single source of the cycle |
 | sel | out | 31 | units on vq |
 | inv | out | 1 | system-level chop polarity |
-| swap_ci | out | 1 | orientation of Ci, a level equal to inv |
-| rst_int | out | 1 | Ci reset request |
+| swap_ci | out | 1 | orientation of Ci, a level equal to inv, changed only while rst_int is high |
+| rst_int | out | 1 | Ci reset request, at each coarse step and at the start of each fine half |
 | n | out | 5 | coarse code |
-| count | out | 7 | fine count |
+| count | out | 7 | fine count, 0 to 64, the sum of k - n over the fine cycles |
 | done | out | 1 | result valid |
+| edge | out | 1 | the count of a tracking conversion ended at 0, 1, 63 or 64 (at_edge in the RTL, since edge is a keyword) |
 
 During reset every output holds a fixed value. In ngspice the sequencer runs through d_cosim on Icarus, and each output that reaches an analog block passes a kit sg13g2_buf_1 simulated as transistors.
 
@@ -231,7 +236,7 @@ The bias branches are half units (2 x 4 um) into diodes of 0.5 x 4 um for int_ot
 | bipolar_core ports | no park feed | the park unit feeds vpark directly at the level above | the park diode needs its unit |
 | clock_phases, int_switch | no reset window | rst_win output and input | Ci is reset only while rst_int and rst_win are high (review case S5) |
 | fine restart | after 16 equal decisions | after a complete run whose count is 0, 1, 63 or 64 | review cases S1 and S3 |
-| count | 0 to 64 | 0 to 63 | the first fine cycle after a Ci reset uses d = 0 |
+| fine halves | Ci reversed with its charge at the polarity change | Ci reset at the start of each half, travel cycles of k = n - 1 or n + 2 | a comparator offset of up to two fine steps left up to 0.33 of X in the count (review case X1); the quantization bound with no offset grows from 1/64 to 2/64 of X |
 | bias amplifier | plain two-stage, 1 pF, biased by a branch of the loop | cascoded input pair and second-stage sink, 1.35 pF Miller capacitor, biased from the supply through an rhigh resistor of its own | offset of the unchopped second stage, and settling after each chop edge, which a branch of the loop spoiled by carrying the chop step into the second stage |
 | npn13G2 | self-heating on | selft = 0 | the solver stalls near zero current and when cold, and the heating is a few mK |
 | comparator | StrongARM | double-tail latch with sampling capacitors | StrongARM decisions on 0.3 mV depended on the time step |
