@@ -1,6 +1,6 @@
 * step control of every bench
-* Keep reltol at 1e-5 and every tran step at 30 ns or less. With looser control a Newton failure
-* at an edge that sets no breakpoint (a clock-chain cell, the start-up inverter, a supply step)
-* left NaN in the solution and no cut of the step recovered (kit issue 'Convergence issues in
-* transient simulation with switched HBT devices').
+* The kit's PSP103 has no newton limiting: a step across a self-timed edge can leave an iterate at
+* thousands of volts, ngspice retries the cut step from that iterate, and a junction far in forward
+* bias then turns NaN in the model. Keep reltol at 1e-5 and every tran step at 30 ns or less.
+* xtrtol = 3 took 22% off the whole channel's timepoints but stopped the coarse bench at ss_cold.
 .option method=gear reltol=1e-5

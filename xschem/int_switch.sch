@@ -327,3 +327,28 @@ C {lab_pin.sym} 3550 480 0 0 {name=l214 lab=vss}
 C {devices/capa.sym} 3700 450 0 0 {name=C7 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 3700 420 0 0 {name=l215 lab=hold}
 C {lab_pin.sym} 3700 480 0 0 {name=l216 lab=vss}
+C {devices/capa.sym} 3100 650 0 0 {name=CWG1P m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 3100 620 0 0 {name=l217 lab=g1p}
+C {lab_pin.sym} 3100 680 0 0 {name=l218 lab=vss}
+C {devices/capa.sym} 3250 650 0 0 {name=CWG2P m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 3250 620 0 0 {name=l219 lab=g2p}
+C {lab_pin.sym} 3250 680 0 0 {name=l220 lab=vss}
+C {devices/capa.sym} 3400 650 0 0 {name=CWG3P m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 3400 620 0 0 {name=l221 lab=g3p}
+C {lab_pin.sym} 3400 680 0 0 {name=l222 lab=vss}
+C {devices/capa.sym} 3550 650 0 0 {name=CWG3N m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 3550 620 0 0 {name=l223 lab=g3n}
+C {lab_pin.sym} 3550 680 0 0 {name=l224 lab=vss}
+C {devices/capa.sym} 3700 650 0 0 {name=CWG3R m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 3700 620 0 0 {name=l225 lab=g3r}
+C {lab_pin.sym} 3700 680 0 0 {name=l226 lab=vss}
+C {devices/capa.sym} 3850 650 0 0 {name=CWG4P m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 3850 620 0 0 {name=l227 lab=g4p}
+C {lab_pin.sym} 3850 680 0 0 {name=l228 lab=vss}
+C {devices/capa.sym} 4000 650 0 0 {name=CWG4N m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 4000 620 0 0 {name=l229 lab=g4n}
+C {lab_pin.sym} 4000 680 0 0 {name=l230 lab=vss}
+C {devices/capa.sym} 4150 650 0 0 {name=CWG4R m=1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 4150 620 0 0 {name=l231 lab=g4r}
+C {lab_pin.sym} 4150 680 0 0 {name=l232 lab=vss}
+T {1 ff on each stack node: with junction capacitance alone, newton swung these nodes by volts at int edges and the transient stopped} 3100 550 0 0 0.2 0.2 {}
