@@ -101,14 +101,14 @@ With 20 fixed-seed mismatch samples at ff_hot, 4 coarse searches read a code one
 Core device stopped the solver at ss_cold
 -----------------------------------------
 
-With the stronger pull-down of the new start-up circuit, loop_ac and startup stopped at ss_cold with "timestep too small" in the npn13G2 of the bias core, 12.9 us into the ramp. At that instant the loop carried about 3 nA, the core device sat at 0.64 V and -40 C, and the start-up circuit was just pulling vp down. The same deck passed with chgtol = 1e-17 or with trtol = 1, and failed with maxord = 2, abstol = 1e-14, xmu = 0.4 or trapezoidal integration. The bias-loop benches and the block benches of the core (base_current, supply_sensitivity) now integrate with backward Euler (maxord = 1), which passed the same decks and every corner with four mismatch samples. base_current stopped the same way at tt, 1.9 us into its ramp, before the change. Why second-order gear fails on this device is not shown. The stops come where a sharp edge follows a quiet stretch, so the step shrinks a hundredfold in one go, and the device's internal charges at these currents are a few aC.
+With the stronger pull-down of the new start-up circuit, loop_ac and startup stopped at ss_cold with "timestep too small" in the npn13G2 of the bias core, 12.9 us into the ramp. At that instant the loop carried about 3 nA, the core device sat at 0.64 V and -40 C, and the start-up circuit was just pulling vp down. The same deck passed with chgtol = 1e-17 or with trtol = 1, and failed with maxord = 2, abstol = 1e-14, xmu = 0.4 or trapezoidal integration. The bias-loop benches and the block benches of the core (base_current, supply_sensitivity) now integrate with backward Euler (maxord = 1), which passed the same decks and every corner with four mismatch samples. base_current stopped the same way at tt, 1.9 us into its ramp, before the change. Why second-order gear fails on this device is not shown. The stops come where a sharp edge follows a quiet stretch, so the step shrinks a hundredfold in one go, and the device's internal charges at these currents are a few aC. The device named in the message is not where the failure starts. It starts in PSP103, as 'Solver lost to NaN at edges that set no breakpoint' describes.
 
 New clock order stopped the whole channel
 -----------------------------------------
 
 The reworked clock_phases was first tried with cells whose own output snaps their ramp node to the rail, which cost the fewest timepoints. With the whole channel's step control such a cell fired about 0.1 us early (0.315 us against 0.420 us with 1 ns steps), and in the full chain a cell fired in the same step as the one before it. Weaker snaps cost more timepoints than none. The cells now have no snap of their own, and each ramp is cut off by the next event, except cell 3 after the clock fall, because cells 4 and 5 follow it at once and the cut-off let the solver flip the whole chain in one step. At ss_cold the transient stopped with "timestep too small" on vdd until the floating internal nodes got their 1 fF wire loads. That chain took 895 timepoints a period at tt in clock_order with trtol = 1, against 1,001 for the first design in the same bench, and met its order at every corner. A switching instant costs 50 to 80 timepoints at these settings whatever its edge rate, so ten instants a period leave the block far above its share of the 500-timepoint aim.
 
-The whole channel with that chain stopped at tt with "timestep too small" in the bias core's npn13G2 (Q1, fed through the 470 kOhm resistor) in every trial, at 15 to 165 us, always in a quiet stretch just as one of the chain's cells fired (int or the mv cluster). Q1 carried its working 90 nA and its nodes had not moved. The stop stayed with a stiffer supply (0.01 Ohm or 100 pF), a 0.3 pF capacitor on the chain's bias diode, an ideal current into the chain's bias in place of its unit (so no coupling through vp), 55 fF on Q1's collector, an ideal resistor in place of the rhigh in series with Q1, tmax of 20 or 50 ns, abstol of 1e-11, xtrtol = 7, KLU, and pivot or gmin settings. It went away with chgtol = 1e-17, at 4,612 timepoints a period (31 minutes for the coarse run), and with backward Euler (maxord = 1), at more than 25 minutes for the coarse run. The first clock chain on its own bias branch ran the coarse search at tt with second-order gear, so the new chain is set aside until the stop is understood. The trials are the corners work's starting point.
+The whole channel with that chain stopped at tt with "timestep too small" in the bias core's npn13G2 (Q1, fed through the 470 kOhm resistor) in every trial, at 15 to 165 us, always in a quiet stretch just as one of the chain's cells fired (int or the mv cluster). Q1 carried its working 90 nA and its nodes had not moved. The stop stayed with a stiffer supply (0.01 Ohm or 100 pF), a 0.3 pF capacitor on the chain's bias diode, an ideal current into the chain's bias in place of its unit (so no coupling through vp), 55 fF on Q1's collector, an ideal resistor in place of the rhigh in series with Q1, tmax of 20 or 50 ns, abstol of 1e-11, xtrtol = 7, KLU, and pivot or gmin settings. It went away with chgtol = 1e-17, at 4,612 timepoints a period (31 minutes for the coarse run), and with backward Euler (maxord = 1), at more than 25 minutes for the coarse run. The first clock chain on its own bias branch ran the coarse search at tt with second-order gear, so the new chain is set aside until the stop is understood. The trials are the corners work's starting point. The device named in the message is not where the failure starts. It starts in PSP103, as 'Solver lost to NaN at edges that set no breakpoint' describes.
 
 Output-side switch of Ci
 ------------------------
@@ -118,16 +118,20 @@ The plan's transmission gate on the output-side plate did not hold its charge. A
 Conversion stopped in the bias core
 -----------------------------------
 
-With the bias branches, the new start-up circuit and the new integrator switch, the conversion at tt stopped at 926 us, in the fine conversion, with "timestep too small" in the bias core's npn13G2 (Q1), 1.5 us after a clock rise where mv falls and the core's sources change over. The first cut's conversion ran to its end at tt. The coarse bench, which stops after 290 us, runs to its end at tt and ff_hot with the same blocks. No conversion figure or supply current exists for this revision, and both rows are in the pending list. The stop is the same one as in the new clock order's trials, and backward Euler, which cures it in the block benches, would take the conversion past the 90-minute limit.
+With the bias branches, the new start-up circuit and the new integrator switch, the conversion at tt stopped at 926 us, in the fine conversion, with "timestep too small" in the bias core's npn13G2 (Q1), 1.5 us after a clock rise where mv falls and the core's sources change over. The first cut's conversion ran to its end at tt. The coarse bench, which stops after 290 us, runs to its end at tt and ff_hot with the same blocks. No conversion figure or supply current exists for this revision, and both rows are in the pending list. The stop is the same one as in the new clock order's trials, and backward Euler, which cures it in the block benches, would take the conversion past the 90-minute limit. The device named in the message is not where the failure starts. It starts in PSP103, as 'Solver lost to NaN at edges that set no breakpoint' describes.
 
 Solver lost to NaN at edges that set no breakpoint
 --------------------------------------------------
 
 The stops in 'Core device stopped the solver at ss_cold', 'New clock order stopped the whole channel' and 'Conversion stopped in the bias core' are one failure. Each came at an edge that the circuit makes itself and that therefore sets no breakpoint: a cell of the clock chain, the start-up inverter, or the bench supply returning from a brown-out. The step at the stop was one eighth of the smallest step ngspice allows, so Newton had failed at every cut of the step down to that size. The startup bench at ss_cold with second-order gear reproduces it in 3 seconds. With ngdebug set, the stops that name the core's npn13G2 report NaN at node vdd in the failed attempts. Each retry starts from the last iterate, so once a NaN is in the solution no cut of the step recovers, and the device named in the message is only the first to fail its convergence test. The stops that name node vdd report no NaN, and the same settings remove both.
 
-A VBIC device in the bias loop is needed for the failure. With the two core devices replaced by ideal diodes, the startup bench passed in every variant, and in the whole channel the stop moved to the bipolar core's Q. No change to the npn13G2 model card, each tried on a copy of the kit's file in five variants of the startup bench, removed it in all five: parasitic transistor currents or capacitances off, qco, rci or gamm at zero, the non-ideal base currents off, a nonzero ikp (the card has '.00E-04', which gives zero), or small base resistances. Neither did a 0.2 V source between collector and base of every npn13G2, 1 pF on the core nodes, Nx of 2 or 4, cshunt, rshunt from 1e9 to 1e11 ohm, abstol from 1e-13 to 1e-9 or itl4 = 200. Shorter steps do remove it: trtol = 1, reltol = 1e-5, chgtol = 1e-16, a 50 ns step limit and backward Euler each passed all six variants of that bench. The kit lists the same stop as an open issue ('Convergence issues in transient simulation with switched HBT devices'), where steps below 30 ns converged.
+The NaN starts in the kit's PSP103 MOS model, not in VBIC. The coarse bench at tt was run with reltol = 1e-3 and no step limit, where it stopped at 15.42 us, and with reltol = 1e-4, where it stopped at 25.43 us, both under gdb with floating-point traps on and with a wrapper that records the PSP103 instance being evaluated. In both runs the first invalid operation is the square root in the JUNCAP2 junction term wsrhstep = 1 - sqrt(1 - two_psistar/(vbi - vjsrh)) of the kit's Verilog-A source (JUNCAP200 macro definitions), compiled with OpenVAF in a scratch folder to map the fault address. At 15.48 us the instance was xdut.xadc.xswitch.xmi3n, the NMOS of int_switch's inverter from b_on to b_dummy, with its drain at -5.5e7 V and its gate at 7.6e4 V. At 25.44 us it was xdut.xadc.xswitch.xmg3n1, with all four terminals near 1e14 V. The argument falls below zero only when a junction is forward biased by millions of volts, because the smoothing of vjsrh then loses its 4 phit^2 term to rounding. A diagnostic build with that root guarded, used in no bench, moved both first faults to a 0/0 division at about 25.5 us with nodes at 1e68 V. The NaN therefore ends a divergence that has already happened.
+
+No bias of the circuit puts a device there. A log of every Newton iterate shows the same sequence at each stop. A step crosses an edge that the circuit times itself (int after the clock fall, the az and sample chain of int_switch, the mv edge, or the comparator latch at strobe). Newton does not converge within the 100 iterations that ngspice allows, and the iterates swing by volts in the switching gates, because PSP103 loaded through OSDI applies no voltage limiting. ngspice then cuts the step and starts again from the last iterate rather than from the last accepted point, so the retry starts with nodes at tens or thousands of volts, and the NaN fills the solution in one iterate. Node vdd is only the first node listed, and the npn13G2 is only the first device to fail its convergence test. The earlier trials with ideal diodes in the core, and with changes to the npn13G2 card, changed the Newton path without showing that VBIC takes part.
 
 In the whole channel, which already runs with trtol = 1, a step limit alone was not enough. With 50 ns the new clock chain ran the coarse search at tt and ff_hot but stopped at ss_hot at 16 us, and with 30 ns it stopped at ss_cold at 98 us and in the conversion at tt at 335.6 us, just as a cell of the chain fired after the clock fall. A limit of 100 ns, xtrtol = 7 with a limit, and chgtol = 1e-15 with xtrtol = 7 stopped earlier. The whole-channel benches and clock_order now run with reltol = 1e-5 and steps of at most 30 ns, which passed both of those stops. Every bench now shares that setting from one include (spice/solver.sp), the block benches of the core included, which had run with backward Euler. With it every block bench ran to its end at the four corners. amp_settling read 4.5 uV at ss_cold against 7.7 uV with backward Euler, and the other figures moved by a few percent at most. The step limit alone costs 667 timepoints a clock period, so simulation_cost (500) cannot be met while the kit's npn13G2 needs it.
+
+The stack nodes of int_switch's gates had only junction capacitance, and Newton threw them furthest. With 1 fF wire loads on them, the coarse bench with loose control ran to 25.47 us instead of 15.42 us at reltol = 1e-3, and to 135.4 us instead of 25.43 us at reltol = 1e-4. The later stops came at the int and mv edges, where the first nodes to leave the rails were the pass-gate and inverter outputs of bipolar_core and lv_switch, which then carried no wire loads and now carry 1 fF each. Three relaxations of the step control were recorded on the coarse bench at tt (schematic, scratch decks of the trace): reltol = 1e-4 with 30 ns stopped at 105.97 us on the mv edge (about 1,680 timepoints a period until then), reltol = 1e-5 with xtrtol = 7 stopped at 225.97 us on the mv edge (about 1,710), and reltol = 1e-5 with xtrtol = 3 ran the coarse search at tt, ss_hot and ff_hot with 1,890 to 2,010 timepoints a period but stopped at ss_cold at 58.11 us on the mv edge. With the lv_switch loads that ss_cold run reached its end at 1,947 timepoints a period, but the other corners were not run in that state. A 60 ns limit gave 2,332 timepoints a period and reltol = 2e-5 with 40 ns gave 2,061, both at tt only. The step control therefore stays at reltol = 1e-5 and 30 ns, most timepoints are spent at the channel's switching instants, and simulation_cost (500) is still missed.
 
 Leakage of bipolar_core's switches into vq
 ------------------------------------------

@@ -155,3 +155,16 @@ C {lab_pin.sym} 240 410 0 1 {name=l92 lab=vss}
 C {devices/capa.sym} 340 380 0 0 {name=CW4 value=5f lvs_ignore=open}
 C {lab_pin.sym} 340 350 0 1 {name=l93 lab=five}
 C {lab_pin.sym} 340 410 0 1 {name=l94 lab=vss}
+C {devices/capa.sym} 440 380 0 0 {name=CWL1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 440 350 0 1 {name=l301 lab=p}
+C {lab_pin.sym} 440 410 0 1 {name=l302 lab=vss}
+C {devices/capa.sym} 540 380 0 0 {name=CWL2 value=1f lvs_ignore=open}
+C {lab_pin.sym} 540 350 0 1 {name=l303 lab=pb}
+C {lab_pin.sym} 540 410 0 1 {name=l304 lab=vss}
+C {devices/capa.sym} 640 380 0 0 {name=CWL3 value=1f lvs_ignore=open}
+C {lab_pin.sym} 640 350 0 1 {name=l305 lab=mvb}
+C {lab_pin.sym} 640 410 0 1 {name=l306 lab=vss}
+C {devices/capa.sym} 740 380 0 0 {name=CWL4 value=1f lvs_ignore=open}
+C {lab_pin.sym} 740 350 0 1 {name=l307 lab=invb}
+C {lab_pin.sym} 740 410 0 1 {name=l308 lab=vss}
+T {1 ff on each gate-logic node: with junction capacitance alone, newton swung them by volts at the mv edge} 440 440 0 0 0.2 0.2 {}

@@ -70,3 +70,13 @@ C {lab_pin.sym} 60 140 0 1 {name=l40 lab=vss}
 C {devices/capa.sym} 240 140 0 0 {name=CW1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 240 110 0 1 {name=l41 lab=lv}
 C {lab_pin.sym} 240 170 0 1 {name=l42 lab=vss}
+C {devices/capa.sym} 340 140 0 0 {name=CWL1 value=1f lvs_ignore=open}
+C {lab_pin.sym} 340 110 0 1 {name=l301 lab=p}
+C {lab_pin.sym} 340 170 0 1 {name=l302 lab=vss}
+C {devices/capa.sym} 440 140 0 0 {name=CWL2 value=1f lvs_ignore=open}
+C {lab_pin.sym} 440 110 0 1 {name=l303 lab=mvb}
+C {lab_pin.sym} 440 170 0 1 {name=l304 lab=vss}
+C {devices/capa.sym} 540 140 0 0 {name=CWL3 value=1f lvs_ignore=open}
+C {lab_pin.sym} 540 110 0 1 {name=l305 lab=invb}
+C {lab_pin.sym} 540 170 0 1 {name=l306 lab=vss}
+T {1 ff on each gate-logic node: with junction capacitance alone, newton swung them by volts at the mv edge} 340 200 0 0 0.2 0.2 {}
