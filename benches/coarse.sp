@@ -14,6 +14,7 @@ save v(n0) v(n1) v(n2) v(n3) v(n4) v(xdut.xadc.vq) v(xdut.xadc.lv) v(xdut.xadc.o
 + v(xdut.xadc.sel21) v(xdut.xadc.sel22) v(xdut.xadc.sel23) v(xdut.xadc.sel24) v(xdut.xadc.sel25)
 + v(xdut.xadc.sel26) v(xdut.xadc.sel27) v(xdut.xadc.sel28) v(xdut.xadc.sel29) v(xdut.xadc.sel30)
 + v(xdut.xadc.sel31) v(xdut.xadc.hold) v(xdut.xadc.bs) v(xdut.xadc.sum) v(xdut.xadc.vcm)
++ v(xdut.xadc.dem0) v(xdut.xadc.dem1) v(xdut.xadc.dem2) v(xdut.xadc.dem3) v(xdut.xadc.dem4) v(xdut.xadc.dem5)
 tran 0.1u 290u 0 30n
 let t_end = time[length(time) - 1]
 if t_end lt 289.99u
@@ -49,8 +50,21 @@ while period <= 12
   let index_mv = floor((5u + period*20u + 18.5u)/0.1u + 0.5)
   let az_state = mean(v(xdut.xadc.vq)[index_az,index_az+13])
   let mv_state = mean(v(xdut.xadc.vq)[index_mv,index_mv+13])
-  let low_sum = low_sum + (az_state + mv_state)/2 - abs(az_state - mv_state)/2
-  let high_sum = high_sum + (az_state + mv_state)/2 + abs(az_state - mv_state)/2
+  let low_state = (az_state + mv_state)/2 - abs(az_state - mv_state)/2
+  let high_state = (az_state + mv_state)/2 + abs(az_state - mv_state)/2
+  let low_sum = low_sum + low_state
+  let high_sum = high_sum + high_state
+
+  * X of this period's dem state, the single source being the one whose dem line is high
+  let single = 0
+  let source = 0
+  while source <= 5
+    set line = "$&source"
+    let single = single + source*(v(xdut.xadc.dem$line)[index_az] gt 0.6)
+    let source = source + 1
+  end
+  let x_state = low_state/(high_state - low_state)
+  echo "period $&period: single source $&single, x_state = $&x_state"
   let period = period + 1
 end
 let x_core = low_sum/(high_sum - low_sum)
