@@ -21,7 +21,7 @@ xota vdd 0 vcm y out ibias_ota int_ota
 vinj y sum dc 0 ac 0
 iinj 0 sum dc 0 ac 0
 xsw vdd 0 sum out az int rst_int rst_win swap_ci hold int_switch
-xcmp vdd 0 out hold strobe bs comparator
+xcmp vdd 0 out hold strobe az bs comparator
 xbs bsl bs vdd 0 sg13g2_buf_1
 cbs bsl 0 5f
 * the 32 unit capacitors of cap_array, left plates on a low-impedance level

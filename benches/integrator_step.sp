@@ -21,7 +21,7 @@ fvcm 0 ibias_vcm vunit 1
 xvcm vdd 0 ibias_vcm vcm vcm_ref
 xota vdd 0 vcm sum out ibias_ota int_ota
 xswitch vdd 0 sum out az int rst_int rst_win swap_ci hold int_switch
-xcomparator vdd 0 out hold strobe bs comparator
+xcomparator vdd 0 out hold strobe az bs comparator
 xbs bs_load bs vdd 0 sg13g2_buf_1
 cbs bs_load 0 5f
 

@@ -22,5 +22,5 @@ xarray vdd vss sum vq vpark lv sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel1
 xvcm vdd vss ibias_vcm vcm vcm_ref
 xota vdd vss vcm sum out ibias_ota int_ota
 xswitch vdd vss sum out az int rst_int rst_win swap_ci hold int_switch
-xcomparator vdd vss out hold strobe bs comparator
+xcomparator vdd vss out hold strobe az bs comparator
 .ends
