@@ -224,7 +224,7 @@ C {lab_pin.sym} 620 2090 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} 620 2060 0 1 {name=l160 lab=vdd}
 T {the output-side switch is an nmos alone with a half-size dummy: at ff_hot a pmos drain on a plate puts 13 pa into it (0.14 pa for an nmos),} 2000 -620 0 0 0.3 0.3 {}
 T {and each plate also sits on sum, so no pmos touches a plate; at ss_cold the nmos still conducts at 0.55 v (2.9 mohm), vcm + 0.12 v, past the range where int_ota keeps its gain} 2000 -590 0 0 0.3 0.3 {}
-T {the dummy closes one inverter after the switch opens, when the plate already floats, and takes back what the switch left on it} 2000 -560 0 0 0.3 0.3 {}
+T {the dummy closes one inverter after the switch opens and takes back what the switch left on the plate; at ff_hot its gate tunnelling (0.7 to 2.3 pa, more with the plate low) is the leak onto the floating plate} 2000 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -300 0 0 {name=MSA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {a to sum} 2040 -270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 -330 0 1 {name=l161 lab=a}
@@ -237,8 +237,8 @@ C {lab_pin.sym} 2320 -330 0 1 {name=l165 lab=b}
 C {lab_pin.sym} 2280 -300 0 0 {name=l166 lab=b_sum}
 C {lab_pin.sym} 2320 -270 0 1 {name=l167 lab=sum}
 C {lab_pin.sym} 2320 -300 0 1 {name=l168 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MOB l=0.13u w=0.245u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.0833p ad=0.0833p ps=1.17u pd=1.17u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {b to out: 0.245 um, so that its net charge with the dummy offsets the strobe kick still on out at the opening} 2040 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MOB l=0.13u w=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.1088p ad=0.1088p ps=1.32u pd=1.32u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {b to out: 0.32 um, a little over twice the dummy: at 0.3 um the dummy still takes back more than the switch leaves (its channel goes mostly to out), and the tunnelling adds to that at ff_hot} 2040 30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 -30 0 1 {name=l169 lab=b}
 C {lab_pin.sym} 1980 0 0 0 {name=l170 lab=b_on}
 C {lab_pin.sym} 2020 30 0 1 {name=l171 lab=out}
@@ -249,8 +249,8 @@ C {lab_pin.sym} 2320 -30 0 1 {name=l173 lab=b}
 C {lab_pin.sym} 2280 0 0 0 {name=l174 lab=b_dummy}
 C {lab_pin.sym} 2320 30 0 1 {name=l175 lab=b}
 C {lab_pin.sym} 2320 0 0 1 {name=l176 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MOA l=0.13u w=0.245u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.0833p ad=0.0833p ps=1.17u pd=1.17u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {a to out: 0.245 um, as b} 2040 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MOA l=0.13u w=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.1088p ad=0.1088p ps=1.32u pd=1.32u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {a to out: 0.32 um, as b} 2040 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 270 0 1 {name=l177 lab=a}
 C {lab_pin.sym} 1980 300 0 0 {name=l178 lab=a_on}
 C {lab_pin.sym} 2020 330 0 1 {name=l179 lab=out}
