@@ -113,7 +113,7 @@ The whole channel with that chain stopped at tt with "timestep too small" in the
 Output-side switch of Ci
 ------------------------
 
-The plan's transmission gate on the output-side plate did not hold its charge. At ff_hot an off lv PMOS drain puts 13 pA into its node through its junction to the n-well, whatever its gate voltage and length, while an off NMOS drain takes only 0.14 pA out, so no size of the pair balances. Each plate also spends half of the conversion on the summing node, where that PMOS leak moved the first cycle after a reset by -1.47 mV at ff_hot. Tying the PMOS well to out removed the constant leak but left one proportional to the stored value. A gate with both half-size dummies gave -0.3 to -0.7 mV, a gate that opened its PMOS first +0.37 mV, and a slow gate drive +1.7 mV, since the switch then injects less and the dummy over-compensates. The switch is now an NMOS of 0.26 um with a 0.15 um dummy that closes one inverter later, tuned over the corners. It conducts at ss_cold up to 0.55 V, beyond the range where int_ota keeps its gain. The integrator_step bench at first stopped with "timestep too small" on vdd at strobe edges with 0.1 Ohm and 10 pF on its supply, and runs with 1 Ohm and 100 pF.
+The plan's transmission gate on the output-side plate did not hold its charge. At ff_hot an off lv PMOS drain puts 13 pA into its node through its junction to the n-well, whatever its gate voltage and length, while an off NMOS drain takes only 0.14 pA out, so no size of the pair balances. Each plate also spends half of the conversion on the summing node, where that PMOS leak moved the first cycle after a reset by -1.47 mV at ff_hot. Tying the PMOS well to out removed the constant leak but left one proportional to the stored value. A gate with both half-size dummies gave -0.3 to -0.7 mV, a gate that opened its PMOS first +0.37 mV, and a slow gate drive +1.7 mV, since the switch then injects less and the dummy over-compensates. The switch was then an NMOS of 0.26 um with a 0.15 um dummy that closes one inverter later, tuned over the corners (now 0.32 um, 'Switch charge with the offset-storing comparator'). It conducts at ss_cold up to 0.55 V, beyond the range where int_ota keeps its gain. The integrator_step bench at first stopped with "timestep too small" on vdd at strobe edges with 0.1 Ohm and 10 pF on its supply, and runs with 1 Ohm and 100 pF.
 
 Conversion stopped in the bias core
 -----------------------------------
@@ -147,3 +147,13 @@ Saturated fine run hidden by the comparator offset
 --------------------------------------------------
 
 In the Icarus test, X = 21.30 with a comparator offset of +1.35 fine steps read n = 20 and count = 62, 0.33 of X off. The fine run was repeated only when its count was at most 1 or exactly 63. The swap of Ci at the polarity change carried the first half's end state, near the offset, into the inverted half, where the threshold sits at the opposite sign, so the count kept about one step of error for every step of offset, and a saturated run ended at 2 or 62, inside the end test. Near an integer, a half whose state had to climb at the small fraction never reached the threshold at all. On a sweep of X over five integers with offsets up to two steps either way, the previous sequencer missed 92 of 459 conversions by more than 0.04 of X, the worst by 1.03. Ci is now reset at the start of each half, so the offset cancels between the halves. A half whose decision has not changed after eight cycles moves with k = n - 1 or n + 2 until it does, and count is the sum of k - n. The test reads a worst error of 0.030 of X over the sweep in normal and tracking mode, and saturated runs end at 0, 1, 63 or 64 again. The cost is the quantization bound with no offset, which grows from 1/64 to 2/64 of X.
+
+Switch charge with the offset-storing comparator
+------------------------------------------------
+
+With the offset-storing comparator, integrator_step read 58.5, 36.9, 47.7 and 99.9 aC for the later cycles at tt, ss_cold, ss_hot and ff_hot against 35 aC, all positive. The output-side switches had been made 0.245 um so that their net charge with the dummy offset the strobe kick of the old comparator's sampling switches, and the new comparator has almost no kick. At ff_hot out moves by 42 to 48 uV after strobe and is back within 5 uV of its earlier value when the plate opens, which is 0.5 aC on Ci. The charge on Ci at ff_hot was split into its terms from the bench's deck, by reading the voltage across Ci around each event and repeating the run with the dummy's gate tied to vss (schematic, 0.245 um switches, 1.32 V). At the opening the switch alone left -254 to -261 aC on the plate. Its plate-side overlap capacitance, 0.144 fF in an AC run of the device, gives 190 aC of that over the gate swing, and the rest is the share of its channel charge that stays on the plate. The dummy took back +325 to +336 aC, of which 234 aC is the overlap of both its sides and about 100 aC its channel, so the opening left +71 to +79 aC, the largest term. While the plate floats in az, the closed dummy's gate tunnelling puts 0.7 pA into it with the plate at 0.47 V and 2.3 pA with the plate at 0.31 V, and the junctions of the two off switches take 0.2 to 0.6 pA out. Over the 9.3 us of az this added +3 to +26 aC, most in the first cycle after the swap, whose plate sits 80 mV below the summing node. That cycle read the 99.9 aC. The charge that arises in int after the plate closes was -3 to -28 aC and follows the output level. A switch of exactly twice the dummy (0.30 um), which matches overlap and channel by construction, still read 44.9 aC at ff_hot, because the dummy's channel, formed from the floating plate alone, exceeds the part of the switch's channel that reaches the plate, and the tunnelling adds to that. A thin-oxide dummy cannot avoid the tunnelling, which spreads the cycles at ff_hot by about 25 aC. MOA and MOB are now 0.32 um with the same 0.15 um dummy. The opening then leaves -0.4 to -3.2 aC at ff_hot, and the cycles there lie between -25 and +25 aC (0.33 um gave -35 to +15 aC). integrator_step now reads 13.0, 17.4, 13.9 and 25.0 aC for the later cycles and 2.9, 5.0, 16.4 and 11.2 aC for the first cycle at tt, ss_cold, ss_hot and ff_hot, and int_ac keeps 77 to 81 degrees (schematic). The swap cycle's error rose from 0.39 to 1.04 mV at ff_hot, since the opening no longer cancels part of the summing-side switch's charge at the swap.
+
+Comparator reset switches did not conduct at ss_cold
+----------------------------------------------------
+
+The first offset-storing comparator reset its coupling nodes to vr through NMOS switches alone. vr is a stack of two NMOS diodes, and it reached 0.67 V at ss_cold, where an NMOS gated at 1.08 V with its source at 0.67 V no longer conducts. The coupling nodes kept the last decision, and the nominal thresholds came out non-monotonic. Each reset switch is now a transmission gate. Its PMOS is gated by a local inverter of az and has its well on vr, so its junctions sit at zero bias. The nominal offset at ss_cold became 0.032 mV.
