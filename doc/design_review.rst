@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading it against the specification and working concrete cases by hand. A second reading of the plan added cases S1 to S6, and a review of the first whole-channel cut, run at tt with the integrator, clock and bias nodes saved, added cases V1 to V4 and W1 to W3. The table keeps each fault that held, the fix that the design carries, and the run that covers it. A covering run that does not exist yet is named as not built.
+The plan was reviewed before any circuit was drawn, by reading it against the specification and working concrete cases by hand. A second reading of the plan added cases S1 to S6, a review of the first whole-channel cut, run at tt with the integrator, clock and bias nodes saved, added cases V1 to V4 and W1 to W3, and a review of the corners landing added cases X1 to X7. The table keeps each fault that held, the fix that the design carries, and the run that covers it. A covering run that does not exist yet is named as not built.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,38 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
      - risk to the CI limit
      - At most 500 timepoints a period, with the conversions run concurrently.
      - coarse at every corner (simulation_cost row).
+   * - X1
+     - The comparator's input pair of 2 x 0.13 um has about 10.8 mV of offset sigma against a fine step of 16.2 mV at ss_cold. With more than one step of offset the first cycles of a fine run decide against a wrong n and a saturated run ends at 2 or 62, which the repeat test missed (X = 21.30 with +1.35 steps read n = 20, count = 62, 0.33 of X off).
+     - blocks accuracy on mismatched dies
+     - The comparator stores its offset at the outputs of cascaded low-gain stages while both inputs sit on the same level in az. Ci is reset at the start of each fine half, so the offset cancels between the halves, and a half whose decision has not changed after eight cycles travels with k = n - 1 or n + 2 until it does.
+     - comparator (comparator_offset, 20 samples at every corner); make test-rtl, which sweeps X over five integers with offsets of -2 to +2 fine steps in normal and tracking mode and prints worst_error_x.
+   * - X2
+     - X of the core lies within 0.02 of 8 at ss_hot and ff_hot, so coarse_code passes n = 7 and n = 8 there and never judges the k = 8 decision, and no conversion outside tt had given a figure.
+     - the channel unproven near threshold at two corners
+     - A row on the coarse decisions whose bs disagrees with the sign of a comparator input above 0.3 mV. The conversion bench stops on a delayed copy of done, with room for a repeated fine run.
+     - coarse at every corner (decisions_against_input); make corners (recorded in the README).
+   * - X3
+     - bipolar_core's steering and DEM switches are lv PMOS devices on Q's path with their wells on vdd, and the leakage bench held only the array and lv. With bipolar_core in the bench the I-state leak read 0.51 nA at ff_hot against 0.2 nA.
+     - degrades the accuracy margin
+     - The sixteen switch wells of bipolar_core sit on vpark. The leakage bench holds bipolar_core with the array and lv and takes Q's own current off the ammeter.
+     - leakage at every corner (vq_leakage_i, vq_leakage_5i).
+   * - X4
+     - A coarse step sees two of the six DEM states, so unit-source mismatch moves a coarse decision by about 0.05 of X at X = 8 and 0.1 at X = 21 (one sigma).
+     - more one-off coarse codes on mismatched dies
+     - The repeat of the fine run repairs such a code. The coarse bench prints X of each period's DEM state.
+     - coarse (x_state of each period); make mismatch and make mismatch-conversion (recorded in the README).
+   * - X5
+     - supply_sensitivity and loop_ac never checked that each run finished, and a failed meas keeps the value of the run before.
+     - a locked row can pass on a failed run
+     - Each run's last point is checked, each value is cleared before its meas, and a stopped run or failed measure ends the deck with an error.
+     - supply_sensitivity and loop_ac at every corner.
+   * - X6
+     - The solver stops that name the core's npn13G2 begin in the kit's PSP103, whose junction term takes the square root of a negative number once Newton has thrown a node to millions of volts at a self-timed edge.
+     - blocks the cost of every whole-channel run
+     - Traced to int_switch's gate stacks, whose nodes had only junction capacitance, and to the gate logic of bipolar_core and lv_switch. Those nodes carry 1 fF wire loads. Three relaxations of the step control were recorded, and none ran at every corner, so the step control stays.
+     - failure note 'Solver lost to NaN at edges that set no breakpoint'; coarse at every corner (simulation_cost row, still missed).
+   * - X7
+     - model_agreement needs 64 fine cycles on transistors at each corner, 66 to 110 minutes a corner at the landed cost, and a full conversion at the hot corners repeats its fine run.
+     - blocks model_agreement in CI
+     - A tracking mode runs the fine conversion from n_start with no coarse search and no repeat, and raises edge when the count ends at either end.
+     - make tracking at the four corners (recorded in the README with its CPU time).
