@@ -11,9 +11,9 @@ C {ipin.sym} -600 -840 0 0 {name=p4 lab=inn}
 C {ipin.sym} -600 -820 0 0 {name=p5 lab=strobe}
 C {ipin.sym} -600 -800 0 0 {name=p6 lab=az}
 C {opin.sym} -600 -780 0 0 {name=p7 lab=bs}
-T {offset stored at the outputs of three low-gain stages in az, while inp and inn are equal; double-tail latch and sr latch after them; bs = 1 when inp > inn} -600 -1100 0 0 0.3 0.3 {}
+T {offset stored at the outputs of four low-gain stages in az, while inp and inn are equal; double-tail latch and sr latch after them; bs = 1 when inp > inn} -600 -1100 0 0 0.3 0.3 {}
 T {each stage drives coupling caps whose far plates sit on vr through transmission gates while az is high; they open as az falls, a gate delay before the hold switch, so each stage keeps its own offset} -600 -1070 0 0 0.3 0.3 {}
-T {static current in four branches of about 30 na each at tt (bias and three tails); the latch draws only at strobe} -600 -1040 0 0 0.3 0.3 {}
+T {static current in five branches of about 30 na each at tt (bias and four tails); the latch draws only at strobe} -600 -1040 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MBS l=200u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=vss}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 620 -230 0 1 {name=l9 lab=nb}
 C {lab_pin.sym} 580 -200 0 0 {name=l10 lab=nb}
 C {lab_pin.sym} 620 -170 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 620 -200 0 1 {name=l12 lab=vss}
-T {nb: bias of the three tails} 640 -160 0 0 0.2 0.2 {}
+T {nb: bias of the four tails} 640 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -200 0 0 {name=MAZN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 920 -230 0 1 {name=l13 lab=azb}
 C {lab_pin.sym} 880 -200 0 0 {name=l14 lab=az}
@@ -193,7 +193,7 @@ C {lab_pin.sym} 2120 1170 0 1 {name=l113 lab=vr}
 C {lab_pin.sym} 2080 1200 0 0 {name=l114 lab=azb}
 C {lab_pin.sym} 2120 1230 0 1 {name=l115 lab=y2n}
 C {lab_pin.sym} 2120 1200 0 1 {name=l116 lab=vr}
-T {stage 3, as stage 1; drives the latch inputs xp and xn} 0 1450 0 0 0.3 0.3 {}
+T {stage 3, as stage 1} 0 1450 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=M3P l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1770 0 1 {name=l117 lab=a3n}
 C {lab_pin.sym} -20 1800 0 0 {name=l118 lab=y2p}
@@ -236,7 +236,7 @@ l=5e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1200 1570 0 0 {name=l145 lab=a3p}
-C {lab_pin.sym} 1200 1630 0 0 {name=l146 lab=xp}
+C {lab_pin.sym} 1200 1630 0 0 {name=l146 lab=y3p}
 C {sg13g2_pr/cap_cmim.sym} 1400 1600 0 0 {name=CC3N
 model=cap_cmim
 w=5e-6
@@ -244,27 +244,99 @@ l=5e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1400 1570 0 0 {name=l147 lab=a3n}
-C {lab_pin.sym} 1400 1630 0 0 {name=l148 lab=xn}
+C {lab_pin.sym} 1400 1630 0 0 {name=l148 lab=y3n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1900 0 0 {name=MZ3P l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1220 1870 0 1 {name=l149 lab=xp}
+C {lab_pin.sym} 1220 1870 0 1 {name=l149 lab=y3p}
 C {lab_pin.sym} 1180 1900 0 0 {name=l150 lab=az}
 C {lab_pin.sym} 1220 1930 0 1 {name=l151 lab=vr}
 C {lab_pin.sym} 1220 1900 0 1 {name=l152 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1900 0 0 {name=MZ3N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1520 1870 0 1 {name=l153 lab=xn}
+C {lab_pin.sym} 1520 1870 0 1 {name=l153 lab=y3n}
 C {lab_pin.sym} 1480 1900 0 0 {name=l154 lab=az}
 C {lab_pin.sym} 1520 1930 0 1 {name=l155 lab=vr}
 C {lab_pin.sym} 1520 1900 0 1 {name=l156 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1900 0 0 {name=MW3P l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1820 1870 0 1 {name=l157 lab=vr}
 C {lab_pin.sym} 1780 1900 0 0 {name=l158 lab=azb}
-C {lab_pin.sym} 1820 1930 0 1 {name=l159 lab=xp}
+C {lab_pin.sym} 1820 1930 0 1 {name=l159 lab=y3p}
 C {lab_pin.sym} 1820 1900 0 1 {name=l160 lab=vr}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1900 0 0 {name=MW3N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2120 1870 0 1 {name=l161 lab=vr}
 C {lab_pin.sym} 2080 1900 0 0 {name=l162 lab=azb}
-C {lab_pin.sym} 2120 1930 0 1 {name=l163 lab=xn}
+C {lab_pin.sym} 2120 1930 0 1 {name=l163 lab=y3n}
 C {lab_pin.sym} 2120 1900 0 1 {name=l164 lab=vr}
+T {stage 4, as stage 1; drives the latch inputs xp and xn} 0 2150 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2500 0 0 {name=M4P l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 2470 0 1 {name=l1117 lab=a4n}
+C {lab_pin.sym} -20 2500 0 0 {name=l1118 lab=y3p}
+C {lab_pin.sym} 20 2530 0 1 {name=l1119 lab=tail4}
+C {lab_pin.sym} 20 2500 0 1 {name=l1120 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2500 0 0 {name=M4N l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 320 2470 0 1 {name=l1121 lab=a4p}
+C {lab_pin.sym} 280 2500 0 0 {name=l1122 lab=y3n}
+C {lab_pin.sym} 320 2530 0 1 {name=l1123 lab=tail4}
+C {lab_pin.sym} 320 2500 0 1 {name=l1124 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2650 0 0 {name=MTAIL4 l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 2620 0 1 {name=l1125 lab=tail4}
+C {lab_pin.sym} 580 2650 0 0 {name=l1126 lab=nb}
+C {lab_pin.sym} 620 2680 0 1 {name=l1127 lab=vss}
+C {lab_pin.sym} 620 2650 0 1 {name=l1128 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2300 0 0 {name=MD4P l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 2270 0 1 {name=l1129 lab=vdd}
+C {lab_pin.sym} -20 2300 0 0 {name=l1130 lab=a4n}
+C {lab_pin.sym} 20 2330 0 1 {name=l1131 lab=a4n}
+C {lab_pin.sym} 20 2300 0 1 {name=l1132 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2300 0 0 {name=MX4P l=4u w=0.21u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.0714p ad=0.0714p ps=1.1u pd=1.1u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 320 2270 0 1 {name=l1133 lab=vdd}
+C {lab_pin.sym} 280 2300 0 0 {name=l1134 lab=a4p}
+C {lab_pin.sym} 320 2330 0 1 {name=l1135 lab=a4n}
+C {lab_pin.sym} 320 2300 0 1 {name=l1136 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2300 0 0 {name=MX4N l=4u w=0.21u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.0714p ad=0.0714p ps=1.1u pd=1.1u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 2270 0 1 {name=l1137 lab=vdd}
+C {lab_pin.sym} 580 2300 0 0 {name=l1138 lab=a4n}
+C {lab_pin.sym} 620 2330 0 1 {name=l1139 lab=a4p}
+C {lab_pin.sym} 620 2300 0 1 {name=l1140 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2300 0 0 {name=MD4N l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 920 2270 0 1 {name=l1141 lab=vdd}
+C {lab_pin.sym} 880 2300 0 0 {name=l1142 lab=a4p}
+C {lab_pin.sym} 920 2330 0 1 {name=l1143 lab=a4p}
+C {lab_pin.sym} 920 2300 0 1 {name=l1144 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1200 2300 0 0 {name=CC4P
+model=cap_cmim
+w=5e-6
+l=5e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1200 2270 0 0 {name=l1145 lab=a4p}
+C {lab_pin.sym} 1200 2330 0 0 {name=l1146 lab=xp}
+C {sg13g2_pr/cap_cmim.sym} 1400 2300 0 0 {name=CC4N
+model=cap_cmim
+w=5e-6
+l=5e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1400 2270 0 0 {name=l1147 lab=a4n}
+C {lab_pin.sym} 1400 2330 0 0 {name=l1148 lab=xn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2600 0 0 {name=MZ4P l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1220 2570 0 1 {name=l1149 lab=xp}
+C {lab_pin.sym} 1180 2600 0 0 {name=l1150 lab=az}
+C {lab_pin.sym} 1220 2630 0 1 {name=l1151 lab=vr}
+C {lab_pin.sym} 1220 2600 0 1 {name=l1152 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2600 0 0 {name=MZ4N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 2570 0 1 {name=l1153 lab=xn}
+C {lab_pin.sym} 1480 2600 0 0 {name=l1154 lab=az}
+C {lab_pin.sym} 1520 2630 0 1 {name=l1155 lab=vr}
+C {lab_pin.sym} 1520 2600 0 1 {name=l1156 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2600 0 0 {name=MW4P l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1820 2570 0 1 {name=l1157 lab=vr}
+C {lab_pin.sym} 1780 2600 0 0 {name=l1158 lab=azb}
+C {lab_pin.sym} 1820 2630 0 1 {name=l1159 lab=xp}
+C {lab_pin.sym} 1820 2600 0 1 {name=l1160 lab=vr}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2600 0 0 {name=MW4N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 2570 0 1 {name=l1161 lab=vr}
+C {lab_pin.sym} 2080 2600 0 0 {name=l1162 lab=azb}
+C {lab_pin.sym} 2120 2630 0 1 {name=l1163 lab=xn}
+C {lab_pin.sym} 2120 2600 0 1 {name=l1164 lab=vr}
 T {clocks: sb enables the latch tail at once, clk starts the integrating stage three slow inverters later} 3000 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -200 0 0 {name=MS1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 3020 -230 0 1 {name=k1 lab=sb}
@@ -330,7 +402,7 @@ C {lab_pin.sym} 3280 800 0 0 {name=k58 lab=clk}
 C {lab_pin.sym} 3320 830 0 1 {name=k59 lab=vss}
 C {lab_pin.sym} 3320 800 0 1 {name=k60 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 650 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {input pair 2/0.13 um: its offset divides by the gain of the three stages in front} 2740 680 0 0 0.2 0.2 {}
+T {input pair 2/0.13 um: its offset divides by the gain of the four stages in front} 2740 680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3020 620 0 1 {name=k61 lab=fn}
 C {lab_pin.sym} 2980 650 0 0 {name=k62 lab=xp}
 C {lab_pin.sym} 3020 680 0 1 {name=k63 lab=t1}
