@@ -164,7 +164,7 @@ The start-up circuit compares a copy of four units of loop current with a sink o
 
 The bipolar core takes dVBE from a single device Q. In one phase one unit source feeds Q and five feed a dump device, and in the other phase the five feed Q. The single source rotates over the six (DEM), one step per cycle. A park diode at I holds vpark, the node on which unselected capacitor units wait.
 
-The integrator is single-ended with correlated double sampling. The summing-side plate of Ci stays on the summing node, and only the output-side plate switches. In az the amplifier is in unity gain and the output-side plate floats. In int it returns to the output and Ci closes the loop, and the left plates of the units move, so each unit moves C (V_int - V_az) onto Ci without the amplifier offset. In a normal cycle with k units selected the output moves by (C/Ci)(VBE - k dVBE). A Ci reset keeps the output-side plate on the output in the reset window of az, when the output equals the summing node, so Ci enters int empty. swap_ci exchanges the roles of the two plates once per conversion, break-before-make. The comparator compares the output with its value held at the end of az (hold). It is a double-tail latch with an integrating preamplifier, sampling capacitors on both inputs and an SR latch that keeps bs until the next strobe.
+The integrator is single-ended with correlated double sampling. The summing-side plate of Ci stays on the summing node, and only the output-side plate switches. In az the amplifier is in unity gain and the output-side plate floats. In int it returns to the output and Ci closes the loop, and the left plates of the units move, so each unit moves C (V_int - V_az) onto Ci without the amplifier offset. In a normal cycle with k units selected the output moves by (C/Ci)(VBE - k dVBE). A Ci reset keeps the output-side plate on the output in the reset window of az, when the output equals the summing node, so Ci enters int empty. swap_ci exchanges the roles of the two plates once per conversion, break-before-make. The comparator compares the output with its value held at the end of az (hold). Its own offset is stored in az, while both inputs follow the output. Four low-gain stages (an NMOS pair of 2 x 1 um with a diode and cross-coupled PMOS load, gain about 3 to 4 with its coupling) each drive 37 fF coupling capacitors whose far plates sit on a reference level through transmission gates while az is high. The gates open as az falls, before the hold switch, so each stage keeps its own offset on its capacitors and the latch sees the input multiplied by 111 to 211 at ss_hot. A double-tail latch with an integrating stage decides at strobe, and an SR latch keeps bs until the next strobe. No switch touches the comparator's inputs, so its kick on out and hold is a few uV. Its bias is a long PMOS with its gate on ground into two stacked NMOS diodes, about 0.16 uA at tt.
 
 The coarse search tries k = 16, 8, 4, 2 and 1 on top of the code found so far. Each step resets Ci and integrates two cycles, one in each chop phase. The fine conversion runs two halves of 32 cycles, each from a Ci reset, the second inverted (inv = 1) with Ci reversed (swap_ci), which cancels constant charge errors. In each cycle k = n + d with d = bs XOR inv, except that the first cycle after a reset uses k = n, and a half whose decision has not changed after eight cycles moves with k = n - 1 or n + 2 until it does. count is the sum of k - n, and X = n + count/64. Since each half starts from zero and ends near the comparator's threshold, the comparator offset cancels between the halves, and the travel cycles bring the state to the threshold within the half even near an integer. A fine run that ends with count at 0, 1, 63 or 64 is repeated once with n moved by one, and the result with the less extreme count is kept.
 
@@ -218,12 +218,12 @@ During reset every output holds a fixed value. In ngspice the sequencer runs thr
 | bias_amp | vdd vss inp inn out chop | 3.0 uA, from its own resistor |
 | bias_core | a b vss | from the sources |
 | current_sources | vdd vss vp ia ib5 src0..src5 ipark ibias_ota ibias_vcm ibias_clk | 14 units and 2 half units of 90 nA |
-| bipolar_core | vdd vss src0..src5 dem0..dem5 inv mv vq vpark | from the sources |
+| bipolar_core | vdd vss src0..src5 dem0..dem5 inv mv vq vpark | from the sources, switch wells on vpark |
 | lv_switch | vdd vss vq mv inv lv | dynamic |
 | cap_array | vdd vss sum vq vpark lv sel1..sel31 | dynamic |
 | int_ota | vdd vss inp inn out ibias | 1.31 uA |
 | int_switch | vdd vss sum out az int rst_int rst_win swap_ci hold | dynamic |
-| comparator | vdd vss inp inn strobe bs | dynamic |
+| comparator | vdd vss inp inn strobe az bs | 0.16 uA, its storage stages |
 | clock_phases | vdd vss ibias clk strobe az int mv clk_s rst_win | 0.23 uA |
 | vcm_ref | vdd vss ibias vcm | 90 nA, one unit |
 
@@ -239,10 +239,10 @@ The bias branches are half units (2 x 4 um) into diodes of 0.5 x 4 um for int_ot
 | fine halves | Ci reversed with its charge at the polarity change | Ci reset at the start of each half, travel cycles of k = n - 1 or n + 2 | a comparator offset of up to two fine steps left up to 0.33 of X in the count (review case X1); the quantization bound with no offset grows from 1/64 to 2/64 of X |
 | bias amplifier | plain two-stage, 1 pF, biased by a branch of the loop | cascoded input pair and second-stage sink, 1.35 pF Miller capacitor, biased from the supply through an rhigh resistor of its own | offset of the unchopped second stage, and settling after each chop edge, which a branch of the loop spoiled by carrying the chop step into the second stage |
 | npn13G2 | self-heating on | selft = 0 | the solver stalls near zero current and when cold, and the heating is a few mK |
-| comparator | StrongARM | double-tail latch with sampling capacitors | StrongARM decisions on 0.3 mV depended on the time step |
+| comparator | StrongARM | four offset-storing stages in front of a double-tail latch | StrongARM decisions on 0.3 mV depended on the time step, and a plain latch has about 10 mV of offset sigma (review case X1) |
 | vcm | about 0.6 V | 0.46 to 0.50 V, one diode and an rhigh drop | a flat level over corners, and NMOS-only switches on sum and hold |
 | int_ota | two-stage | folded cascode with boosted cascodes, 1.31 uA | gain above 80 dB with lv devices, compensated by its load |
-| output-side switch of Ci | small transmission gate with dummies | NMOS of 0.245 um with a 0.15 um dummy | an off lv PMOS drain puts 13 pA into a plate at ff_hot, which no NMOS leak balances |
+| output-side switch of Ci | small transmission gate with dummies | NMOS of 0.32 um with a 0.15 um dummy | an off lv PMOS drain puts 13 pA into a plate at ff_hot, which no NMOS leak balances |
 
 ## Simulation cost
 
