@@ -246,18 +246,21 @@ The bias branches are half units (2 x 4 um) into diodes of 0.5 x 4 um for int_ot
 
 ## Simulation cost
 
-The coarse bench, 290 us of simulated time over 14 clock periods on one thread, counts its own solver timepoints over the eleven periods of the search: 2,580 a period at tt, 2,485 at ss_cold, 2,414 at ss_hot and 2,525 at ff_hot in the CI run named in Results. That misses the 500 a period that a 20-minute conversion needs. The co-simulated sequencer forces ngspice's trtol to 1, and the kit's npn13G2 needs steps of at most 30 ns and reltol = 1e-5 in the whole channel (Design failures, 'Solver lost to NaN at edges that set no breakpoint'), which every bench now takes from spice/solver.sp. The 30 ns limit alone costs 667 timepoints a period, so the row cannot be met while the kit needs that limit. Of the levers tried, the clock chain with ten switching instants a period is built, while looser truncation control (xtrtol = 7) and backward Euler both stopped in the same device.
+The coarse bench, 290 us of simulated time over 14 clock periods on one thread, counts its own solver timepoints over the eleven periods of the search (simulation_cost). The whole channel takes about 2,400 to 2,600 timepoints a clock period at every corner, against the 500 that a 20-minute conversion needs, and 62 to 100 s of CPU a period. Every bench takes its step control from spice/solver.sp: second-order gear, reltol = 1e-5 and steps of at most 30 ns, and the co-simulated sequencer forces trtol to 1.
+
+Looser control stops the transient. The kit's PSP103 MOS model applies no voltage limiting, so a step across an edge that the circuit times itself (a cell of the clock chain, the int_switch gates, the mv edge, the comparator latch) can throw a node to millions of volts, and ngspice retries the cut step from that iterate until the JUNCAP2 junction term of PSP103 takes the square root of a negative number (Design failures, 'Solver lost to NaN at edges that set no breakpoint'). The gate-stack and gate-logic nodes of int_switch, bipolar_core and lv_switch now carry 1 fF wire loads, which delay these stops, but none of the recorded relaxations (reltol 1e-4, xtrtol 7, xtrtol 3, a 60 ns limit, reltol 2e-5 with 40 ns) ran at every corner with fewer than 1,890 timepoints a period, so simulation_cost stays open with its figures in signoff/pending.
 
 ## Set-up
 
 The project needs xschem, ngspice 45 with d_cosim, Icarus Verilog, the IHP SG13G2 kit under $PDK_ROOT and `signoff`, the sign-off command of this workplace. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off; SIGNOFF OPEN means that every failing item is on the pending list.
 
-A typical conversion, which prints n, count, the converted X and X of the core operating point, takes about 75 minutes of one core:
+A typical conversion, which prints n, count, the converted X and X of the core operating point, takes about 70 to 80 minutes of one core (the conversion at tt of the CI run named in Results):
 
     make typical
 
-Conversions at the other three locked corners, the coarse search over 20 mismatch samples at ss_hot and ff_hot, and a conversion of two mismatched dies at ss_hot take hours of one core each, and Results records what they gave:
+A tracking conversion at each of the four corners (64 fine cycles from the coarse code of that corner), conversions at the other three locked corners, the coarse search over 20 mismatch samples at ss_cold, ss_hot and ff_hot, and a conversion of two mismatched dies at ss_hot take one to several hours of one core each, and Results records what they gave:
 
+    make tracking
     make corners
     make mismatch
     make mismatch-conversion
