@@ -60,11 +60,24 @@ The charge rows of the whole channel compare the step stored on Ci in each cycle
 
 The conversion at tt runs the coarse search and both halves of the fine conversion to the end (1.55 ms) and reads n = 14 and count = 9, so X = 14.1406 against 14.1324 of the core's operating point (vbe 601.8 mV, dVBE 42.58 mV), an error of 0.0082, within the 1/64 step of the fine count. It took 66 minutes of one core in the CI run, and each coarse run 15 to 24 minutes.
 
+### Tracking conversions
+
+`make tracking` runs one tracking conversion at each corner: 64 fine cycles from n_start, the coarse code recorded at that corner (14 at tt, 21 at ss_cold, 7 at ss_hot and ff_hot). It ran on commit efdb555, which has this revision's sequencer and bipolar_core wells but the previous comparator (a double-tail latch with sampling capacitors), the previous 0.245 um plate switches of int_switch and no 1 fF wire loads, on schematics, with four runs at once beside up to eight other simulations on 8 cores (`signoff sim sweeps/tracking.toml tracking --corner tt,ss_cold,ss_hot,ff_hot -j 4`).
+
+| corner | n | count | edge | X converted | X of the core | x_error | timepoints a period | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 14 | 9 | 0 | 14.1406 | 14.1322 | 0.0084 | 2,602 | about 90 to 100 min |
+| ss_cold | | | | | | | | stopped after 84 min of CPU, no figure |
+| ss_hot | 7 | 61 | 0 | 7.9531 | 7.9781 | 0.0250 | 2,423 | about 85 to 90 min |
+| ff_hot | 7 | 60 | 0 | 7.9375 | 7.9662 | 0.0287 | 2,542 | about 90 to 100 min |
+
+All three finished runs are within the 0.04 that model_agreement will ask, and none raised edge. The run at ss_cold was stopped to free its core for the CI run, before it reached done, so it has no figure. signoff's log gives no CPU time for each run. The figures above come from the process table, where each run held 87% of a core, and from the total user time of the four runs, 20,879 s. A 64-cycle run therefore costs about 90 minutes of one core, more than twice the 40 minutes that the model's agreement run can afford in CI. That budget is open in signoff/pending.
+
 ### Conversions at the other corners
 
-`make corners` converts at ss_cold, ss_hot and ff_hot. It ran on commit 232bf77, beside up to 14 other simulations on 8 cores, and gave no figure at any of the three corners. At ss_hot and ff_hot the run reached the bench's fixed end at 1.62 ms without done, so its measure of done failed and signoff voided both runs. X lies within 0.03 of 8 there, so the fine run most likely ended with an extreme count and was repeated with n moved by one, which needs 64 more cycles than the bench simulates (Design failures, 'Conversion bench too short for a repeated fine run'). At ss_cold the run had not finished after signoff's 110-minute limit. The three stay in signoff/pending until the bench stops a set time after done.
+`make corners` converts at ss_cold, ss_hot and ff_hot, and the conversion bench now stops 1.4 us after done, with room for a repeated fine run up to 3.2 ms. It has not been run on this revision, since the tracking runs and the CI run took the machine's cores for the rest of the session, so it has no figure. On commit 232bf77 its runs at ss_hot and ff_hot were voided, because the bench then ended at a fixed 1.62 ms before the repeated fine run, and the one at ss_cold had not finished after 110 minutes.
 
-The Icarus test of the sequencer alone (make test-rtl) feeds X = 14.126, 8.95, 8.999, 7.95 (also with a comparator offset that makes the coarse code 8), 21.5, 7.9, 16.001, 12.03 and 10.5 through both halves of the fine conversion with a behavioural integrator, and reports failures = 0 and unknown_outputs = 0 after reset.
+The Icarus test of the sequencer alone (make test-rtl) runs X = {7, 8, 14, 21, 22} plus {0, 0.005, 0.02, 0.05, 0.3, 0.5, 0.7, 0.95, 0.98, 0.995}, and X = 21.30, with comparator offsets of -2, -1.35, -1, -0.5, 0, 0.5, 1, 1.35 and 2 fine steps, each in normal mode and in tracking mode from floor(X) and from one off, with a behavioural integrator that resets, swaps and inverts as the analog side does. It adds the earlier named cases and a 150-point sweep of X. Over 2,149 conversions it reports worst_error_x = 0.030, failures = 0 and unknown_outputs = 0. On the same sweep of X and offsets the previous sequencer missed 92 of 459 conversions by more than 0.04 of X, the worst by 1.03.
 
 ### Mismatch
 
