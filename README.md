@@ -67,7 +67,7 @@ The conversion at tt runs the coarse search and both halves of the fine conversi
 | corner | n | count | edge | X converted | X of the core | x_error | timepoints a period | CPU |
 |---|---|---|---|---|---|---|---|---|
 | tt | 14 | 9 | 0 | 14.1406 | 14.1322 | 0.0084 | 2,602 | about 90 to 100 min |
-| ss_cold | | | | | | | | stopped after 84 min of CPU, no figure |
+| ss_cold | | | | | | | | stopped after 74 min of CPU, no figure |
 | ss_hot | 7 | 61 | 0 | 7.9531 | 7.9781 | 0.0250 | 2,423 | about 85 to 90 min |
 | ff_hot | 7 | 60 | 0 | 7.9375 | 7.9662 | 0.0287 | 2,542 | about 90 to 100 min |
 
