@@ -25,7 +25,7 @@ This revision is the whole channel on transistors at the four locked corners, wi
 
 ## Results
 
-The figures of this table come from schematic netlists with estimated wire loads (build/sim), in the CI run of commit 11fab3e (`.ci/run` on a clean clone with an empty HOME: `signoff run` on signoff/bitzoom.toml, SIGNOFF OPEN, and on signoff/crossed.toml, SIGNOFF PASS, 4,358 s of wall time on 8 cores). Later commits change only documents and the open items. Mismatch rows give the worst of 20 fixed-seed samples at each corner. The margin is the least distance to the limit over the four corners, as a share of the limit. No layout is drawn yet, and the model does not exist yet. Open rows are listed with their reasons in signoff/pending.
+The figures of this table come from schematic netlists with estimated wire loads (build/sim), in the CI run of commit CIHEAD (`.ci/run` on a clean clone with an empty HOME: `signoff run` on signoff/bitzoom.toml, CIVERDICT, and on signoff/crossed.toml, CROSSVERDICT, CIWALL s of wall time on 8 cores, beside the tracking runs for its first 40 minutes). Mismatch rows give the worst of 20 fixed-seed samples at each corner. The margin is the least distance to the limit over the four corners, as a share of the limit. No layout is drawn yet, and the model does not exist yet. Open rows are listed with their reasons in signoff/pending.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | margin | status |
 |---|---|---|---|---|---|---|---|
@@ -35,24 +35,25 @@ The figures of this table come from schematic netlists with estimated wire loads
 | loop_startup (us) | 50 | 10.2 | 10.6 | 10.4 | 10.1 | 79% | met |
 | loop_restart (us, after a dip, a brown-out and a slow ramp) | 50 | 0.72 | 1.28 | 0.98 | 0.38 | 97% | met |
 | startup_error (uV, input-referred, once off) | 10 | 0.0003 | 0.00007 | 0.0004 | 0.0046 | 99% | met |
-| base_current_error (C, after the 30 C trim) | 0.05 | 0.0038 | 0.0049 | 0.0049 | 0.0029 | 90% | met |
-| base-current error untrimmed (C) | | 0.048 | 0.079 | 0.079 | 0.028 | | printed beside |
-| integrator_phase_margin (deg) | 55 min | 81.2 | 79.1 | 77.0 | 78.8 | 40% | met |
-| integrator DC gain (dB) | 80 min (budget) | 89.7 | 91.0 | 84.7 | 81.1 | 1% | met |
-| switch_charge_first_cycle (aC, integrator alone) | 35 | 4.2 | 2.9 | 14.0 | 20.2 | 42% | met |
-| switch_charge_later_cycles (aC, integrator alone) | 35 | 21.4 | 22.7 | 9.1 | 23.1 | 34% | met |
-| supply_sensitivity (C/V, stretch) | 0.3 | 0.236 | 0.258 | 0.275 | 0.146 | 8% | met |
+| base_current_error (C, after the 30 C trim) | 0.05 | 0.0039 | 0.0050 | 0.0050 | 0.0030 | 90% | met |
+| integrator_phase_margin (deg) | 55 min | 80.9 | 79.3 | 77.2 | 78.5 | 40% | met |
+| switch_charge_first_cycle (aC, integrator alone) | 35 | 3.2 | 5.2 | 16.6 | 10.7 | 53% | met |
+| switch_charge_later_cycles (aC, integrator alone) | 35 | 12.6 | 17.3 | 13.7 | 25.3 | 28% | met |
+| comparator_offset (mV, after its cancellation in az) | 0.6 | CMPTT | CMPSC | CMPSH | CMPFH | CMPMARGIN | CMPSTATUS |
+| supply_sensitivity (C/V, stretch) | 0.3 | 0.234 | 0.258 | 0.191 | 0.205 | 14% | met |
 | phase_order (clock_order.order_ok) | 1 | 1 | 1 | 1 | 1 | | met |
 | least gap between clock events (us) | 0.1 min | 0.20 | 0.38 | 0.22 | 0.11 | 14% | met |
-| vq_leakage_i (nA, I state, 16 units selected) | 0.2 | 0.00004 | 0.00005 | 0.057 | 0.090 | 55% | met |
-| vq_leakage_5i (nA, 5I state, 16 units selected) | 1 | 0.0001 | 0.00007 | 0.069 | 0.067 | 93% | met |
-| coarse_code (n against floor(X) of the core) | 1 | 1 (14 for 14.132) | 1 (21 for 21.445) | 1 (7 for 7.992) | 1 (7 for 7.981) | | met |
-| charge_first_cycle (of X, whole channel) | 0.02 | 0.0031 | 0.0032 | 0.0089 | 0.0160 | 20% | met |
-| charge_later_cycles (of X, whole channel) | 0.02 | 0.0100 | 0.0081 | 0.0086 | 0.0091 | 50% | met |
-| gain error of the cycles within 4 of X (%) | | -0.11 | -0.16 | -0.42 | -0.51 | | printed beside |
-| simulation_cost (timepoints a period) | 500 | 2,580 | 2,485 | 2,414 | 2,525 | | open, out of reach |
-| conversion_typical (x_error) | 0.04 | 0.0082 (n = 14, count = 9, X = 14.1406 for 14.1324) | | | | 80% | met |
-| supply_current (uA, mean over the conversion) | 9 | 5.90 | | | | 34% | met |
+| vq_leakage_i (nA, I state, bipolar_core, array and lv) | 0.2 | 0.00003 | 0.0005 | 0.028 | 0.0096 | 86% | met |
+| vq_leakage_5i (nA, 5I state, bipolar_core, array and lv) | 1 | 0.0011 | 0.0007 | 0.197 | 0.203 | 80% | met |
+| coarse_code (n against floor(X) of the core) | 1 | 1 (14 for 14.132) | 1 (21 for 21.444) | 1 (7 for 7.978) | 1 (7 for 7.966) | | met |
+| decisions_against_input (comparator input above 0.3 mV) | 0 | 0 | 0 | 0 | 0 | | met |
+| least comparator input at a coarse decision (mV) | | 5.24 | 13.58 | 1.63 | 2.72 | | printed beside |
+| charge_first_cycle (of X, whole channel) | 0.02 | 0.0017 | 0.0030 | 0.0079 | 0.0135 | 33% | met |
+| charge_later_cycles (of X, whole channel) | 0.02 | 0.0033 | 0.0093 | 0.0142 | 0.0150 | 25% | met |
+| gain error of the cycles within 4 of X (%) | | -0.10 | -0.07 | -0.50 | -0.56 | | printed beside |
+| simulation_cost (timepoints a period) | 500 | 2,651 | 2,577 | 2,461 | 2,573 | | open |
+| conversion_typical (x_error) | 0.04 | CONVTT | | | | CONVMARGIN | CONVSTATUS |
+| supply_current (uA, mean over the conversion) | 9 | IDDTT | | | | IDDMARGIN | IDDSTATUS |
 | model_agreement, model_accuracy | 0.04, 1.5 C | | | | | | model not built |
 | logic_bench, logic_reset, logic_routing, slack | | | | | | | not built |
 
@@ -81,7 +82,7 @@ The Icarus test of the sequencer alone (make test-rtl) runs X = {7, 8, 14, 21, 2
 
 ### Mismatch
 
-`make mismatch` runs the coarse search with 20 fixed-seed mismatch samples at ss_hot and at ff_hot, where X lies near the k = 8 threshold. Beside each code the bench prints the integrator amplifier's offset (summing node against vcm at the end of az, averaged over the search), the least comparator input (out against hold, 0.3 us before strobe) over the five coarse decisions, and the number of decisions whose bs disagrees with the sign of that input. Both corners ran all 20 samples on the circuits of commit 2fe8487, schematic (`signoff sim sweeps/mismatch.toml mismatch_coarse --corner ff_hot -j 3` on commit d61ac45, and the same with `--corner ss_hot -j 10` on commit c30cb15).
+`make mismatch` runs the coarse search with 20 fixed-seed mismatch samples at ss_cold, ss_hot and ff_hot. It has not been run on this revision. The tables below are its runs at ss_hot and ff_hot on the circuits of commit 2fe8487, with the previous comparator (a double-tail latch with a 2 x 0.13 um input pair and no offset cancellation), and they are the failing case of review X1. Beside each code the bench printed the integrator amplifier's offset (summing node against vcm at the end of az, averaged over the search), the least comparator input (out against hold, 0.3 us before strobe) over the five coarse decisions, and the number of decisions whose bs disagrees with the sign of that input. Both corners ran all 20 samples (`signoff sim sweeps/mismatch.toml mismatch_coarse --corner ff_hot -j 3` on commit d61ac45, and the same with `--corner ss_hot -j 10` on commit c30cb15).
 
 | corner | sample | X of the core | n | coarse_code | integrator offset (mV) | least comparator input (mV) | decisions against the input |
 |---|---|---|---|---|---|---|---|
@@ -131,7 +132,7 @@ The Icarus test of the sequencer alone (make test-rtl) runs X = {7, 8, 14, 21, 2
 
 At ff_hot 4 of 20 samples read a wrong coarse code (samples 2, 5, 12 and 18, n = 8 for X = 7.963, 7.972 and 7.937, and n = 7 for X = 8.038), and at ss_hot 3 of 20 (samples 2, 5 and 18, n = 8 for X = 7.976 and 7.950, and n = 7 for X = 8.049). In each of them but ss_hot sample 2, and in samples that landed within 0.02 of 8 where one off passes, the decision at k = 8 went against the sign of the comparator input, by up to 6.4 mV of input (ff_hot sample 18). In ss_hot sample 2 the comparator followed its input, whose +1.05 mV read as X above 8 for X = 7.976, so there the charge of the step itself was off by about 0.04 of X, more than the charge rows allow on nominal devices; which mismatch moves it has not been found. The integrator offset of up to 5.3 mV reaches neither the charge, which correlated double sampling cleans, nor the comparator input, whose reference is the output held at the end of az. The comparator's own offset is removed by neither, and it is several millivolts with its 2 x 0.13 um input pair. The plan leaves a wrong coarse code to the fine conversion, whose final count of 0, 1, 63 or 64 repeats the run with n moved by one (review case S3). That repair has not been shown on transistors with mismatch yet, since the conversion bench ends before a repeated run, and the comparator's offset is the first thing that the next revision must shrink or cancel. X of the core itself moves with the sample, from 7.84 to 8.20.
 
-`make mismatch-conversion` converts two mismatched dies at ss_hot (review case R4). It was started on commit d61ac45 and stopped, because its conversions would outlive the bench as those of `make corners` did, so it has no result.
+`make mismatch-conversion` converts two mismatched dies at ss_hot (review case R4), sample 2 among them, whose coarse code came out wrong with the previous comparator. It has not been run on this revision, so it has no result.
 
 ### Crossed corners
 
