@@ -130,7 +130,7 @@ The Icarus test of the sequencer alone (make test-rtl) runs X = {7, 8, 14, 21, 2
 | ss_hot | 19 | 7.913 | 7 | met | -3.66 | 1.86 | 0 |
 | ss_hot | 20 | 7.852 | 7 | met | 0.23 | 9.49 | 0 |
 
-At ff_hot 4 of 20 samples read a wrong coarse code (samples 2, 5, 12 and 18, n = 8 for X = 7.963, 7.972 and 7.937, and n = 7 for X = 8.038), and at ss_hot 3 of 20 (samples 2, 5 and 18, n = 8 for X = 7.976 and 7.950, and n = 7 for X = 8.049). In each of them but ss_hot sample 2, and in samples that landed within 0.02 of 8 where one off passes, the decision at k = 8 went against the sign of the comparator input, by up to 6.4 mV of input (ff_hot sample 18). In ss_hot sample 2 the comparator followed its input, whose +1.05 mV read as X above 8 for X = 7.976, so there the charge of the step itself was off by about 0.04 of X, more than the charge rows allow on nominal devices; which mismatch moves it has not been found. The integrator offset of up to 5.3 mV reaches neither the charge, which correlated double sampling cleans, nor the comparator input, whose reference is the output held at the end of az. The comparator's own offset is removed by neither, and it is several millivolts with its 2 x 0.13 um input pair. The plan leaves a wrong coarse code to the fine conversion, whose final count of 0, 1, 63 or 64 repeats the run with n moved by one (review case S3). That repair has not been shown on transistors with mismatch yet, since the conversion bench ends before a repeated run, and the comparator's offset is the first thing that the next revision must shrink or cancel. X of the core itself moves with the sample, from 7.84 to 8.20.
+At ff_hot 4 of 20 samples read a wrong coarse code (samples 2, 5, 12 and 18, n = 8 for X = 7.963, 7.972 and 7.937, and n = 7 for X = 8.038), and at ss_hot 3 of 20 (samples 2, 5 and 18, n = 8 for X = 7.976 and 7.950, and n = 7 for X = 8.049). In each of them but ss_hot sample 2, and in samples that landed within 0.02 of 8 where one off passes, the decision at k = 8 went against the sign of the comparator input, by up to 6.4 mV of input (ff_hot sample 18). In ss_hot sample 2 the comparator followed its input, whose +1.05 mV read as X above 8 for X = 7.976, so there the charge of the step itself was off by about 0.04 of X, more than the charge rows allow on nominal devices. A coarse step sees two of the six DEM states, and unit-source mismatch moves a coarse decision by about 0.05 of X (one sigma) at X = 8 (review case X4), which fits this sample. The coarse bench now prints X of each period's DEM state. The integrator offset of up to 5.3 mV reaches neither the charge, which correlated double sampling cleans, nor the comparator input, whose reference is the output held at the end of az. The comparator's own offset is removed by neither, and it is several millivolts with its 2 x 0.13 um input pair. The plan leaves a wrong coarse code to the fine conversion, whose final count of 0, 1, 63 or 64 repeats the run with n moved by one (review case S3). That repair has not been shown on transistors with mismatch yet. This revision stores the comparator's offset in az (comparator_offset in Results) and cancels what remains between the two fine halves. X of the core itself moves with the sample, from 7.84 to 8.20.
 
 `make mismatch-conversion` converts two mismatched dies at ss_hot (review case R4), sample 2 among them, whose coarse code came out wrong with the previous comparator. It has not been run on this revision, so it has no result.
 
