@@ -59,7 +59,7 @@ The figures of this table come from schematic netlists with estimated wire loads
 
 The charge rows of the whole channel compare the step stored on Ci in each cycle of the coarse search with (C/Ci)(VBE - k dVBE) taken from vq and lv of the same run, in units of X, for the cycles whose k is within two of X. The first cycle after each Ci reset is judged apart from the later ones. The gain error beside them is fitted over the cycles whose k is within four of X. The first cycle at ff_hot carries the leakage of the vq junctions into the switch wells on vpark, which differs between the I and 5I states (Design failures, 'Leakage into vq in the I state').
 
-The conversion at tt runs the coarse search and both halves of the fine conversion to the end (1.55 ms) and reads n = 14 and count = 9, so X = 14.1406 against 14.1324 of the core's operating point (vbe 601.8 mV, dVBE 42.58 mV), an error of 0.0082, within the 1/64 step of the fine count. It took 66 minutes of one core in the CI run, and each coarse run 15 to 24 minutes.
+The conversion at tt runs the coarse search and both fine halves, each from a Ci reset, and stops 1.4 us after done. CONVPARA
 
 ### Tracking conversions
 
