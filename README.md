@@ -25,7 +25,7 @@ This revision is the whole channel on transistors at the four locked corners, wi
 
 ## Results
 
-The figures of this table come from schematic netlists with estimated wire loads (build/sim), in the CI run of commit CIHEAD (`.ci/run` on a clean clone with an empty HOME: `signoff run` on signoff/bitzoom.toml, CIVERDICT, and on signoff/crossed.toml, CROSSVERDICT, CIWALL s of wall time on 8 cores, beside the tracking runs for its first 40 minutes). Mismatch rows give the worst of 20 fixed-seed samples at each corner. The margin is the least distance to the limit over the four corners, as a share of the limit. No layout is drawn yet, and the model does not exist yet. Open rows are listed with their reasons in signoff/pending.
+The figures of this table come from schematic netlists with estimated wire loads (build/sim), in a CI run of commit 5bbaacf (`.ci/run` on a clean clone with an empty HOME, started at 02:25 beside the tracking runs for its first 40 minutes). That run had not finished when this table was written (after 92 minutes of wall time): the conversion at tt was still running after 73 minutes of one core, and the comparator's 20 samples at ff_hot had begun, so those cells have no figure and the run's verdict and wall time are not known here. Later commits change only documents and the open items. Mismatch rows give the worst of 20 fixed-seed samples at each corner. The margin is the least distance to the limit over the four corners, as a share of the limit. No layout is drawn yet, and the model does not exist yet. Open rows are listed with their reasons in signoff/pending.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | margin | status |
 |---|---|---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The figures of this table come from schematic netlists with estimated wire loads
 | integrator_phase_margin (deg) | 55 min | 80.9 | 79.3 | 77.2 | 78.5 | 40% | met |
 | switch_charge_first_cycle (aC, integrator alone) | 35 | 3.2 | 5.2 | 16.6 | 10.7 | 53% | met |
 | switch_charge_later_cycles (aC, integrator alone) | 35 | 12.6 | 17.3 | 13.7 | 25.3 | 28% | met |
-| comparator_offset (mV, after its cancellation in az) | 0.6 | CMPTT | CMPSC | CMPSH | CMPFH | CMPMARGIN | CMPSTATUS |
+| comparator_offset (mV, after its cancellation in az) | 0.6 | 0.096 | 0.177 | 0.349 | not finished | 42% | met at tt, ss_cold and ss_hot; ff_hot running when written |
 | supply_sensitivity (C/V, stretch) | 0.3 | 0.234 | 0.258 | 0.191 | 0.205 | 14% | met |
 | phase_order (clock_order.order_ok) | 1 | 1 | 1 | 1 | 1 | | met |
 | least gap between clock events (us) | 0.1 min | 0.20 | 0.38 | 0.22 | 0.11 | 14% | met |
@@ -52,14 +52,14 @@ The figures of this table come from schematic netlists with estimated wire loads
 | charge_later_cycles (of X, whole channel) | 0.02 | 0.0033 | 0.0093 | 0.0142 | 0.0150 | 25% | met |
 | gain error of the cycles within 4 of X (%) | | -0.10 | -0.07 | -0.50 | -0.56 | | printed beside |
 | simulation_cost (timepoints a period) | 500 | 2,651 | 2,577 | 2,461 | 2,573 | | open |
-| conversion_typical (x_error) | 0.04 | CONVTT | | | | CONVMARGIN | CONVSTATUS |
-| supply_current (uA, mean over the conversion) | 9 | IDDTT | | | | IDDMARGIN | IDDSTATUS |
+| conversion_typical (x_error) | 0.04 | not finished | | | | | run not finished |
+| supply_current (uA, mean over the conversion) | 9 | not finished | | | | | run not finished |
 | model_agreement, model_accuracy | 0.04, 1.5 C | | | | | | model not built |
 | logic_bench, logic_reset, logic_routing, slack | | | | | | | not built |
 
 The charge rows of the whole channel compare the step stored on Ci in each cycle of the coarse search with (C/Ci)(VBE - k dVBE) taken from vq and lv of the same run, in units of X, for the cycles whose k is within two of X. The first cycle after each Ci reset is judged apart from the later ones. The gain error beside them is fitted over the cycles whose k is within four of X. The first cycle at ff_hot carries the leakage of the vq junctions into the switch wells on vpark, which differs between the I and 5I states (Design failures, 'Leakage into vq in the I state').
 
-The conversion at tt runs the coarse search and both fine halves, each from a Ci reset, and stops 1.4 us after done. CONVPARA
+The conversion at tt runs the coarse search and both fine halves, each from a Ci reset, and stops 1.4 us after done. It reads n and count 1 us after done, and X of the core over the last 64 periods. On this revision it had not finished after 73 minutes of one core in the CI run named above, so it has no figure here. The tracking conversion at tt of the new fine run, on the previous comparator, read n = 14 and count = 9, X = 14.1406 against 14.1322 (Tracking conversions).
 
 ### Tracking conversions
 
