@@ -39,7 +39,7 @@ The figures of this table come from schematic netlists with estimated wire loads
 | integrator_phase_margin (deg) | 55 min | 80.9 | 79.3 | 77.2 | 78.5 | 40% | met |
 | switch_charge_first_cycle (aC, integrator alone) | 35 | 3.2 | 5.2 | 16.6 | 10.7 | 53% | met |
 | switch_charge_later_cycles (aC, integrator alone) | 35 | 12.6 | 17.3 | 13.7 | 25.3 | 28% | met |
-| comparator_offset (mV, after its cancellation in az) | 0.6 | 0.096 | 0.177 | 0.349 | not finished | 42% | met at tt, ss_cold and ss_hot; ff_hot running when written |
+| comparator_offset (mV, after its cancellation in az) | 0.6 | 0.096 | 0.177 | 0.349 | 0.143 (13 of 20 samples when written) | 42% | met at tt, ss_cold and ss_hot; ff_hot unfinished |
 | supply_sensitivity (C/V, stretch) | 0.3 | 0.234 | 0.258 | 0.191 | 0.205 | 14% | met |
 | phase_order (clock_order.order_ok) | 1 | 1 | 1 | 1 | 1 | | met |
 | least gap between clock events (us) | 0.1 min | 0.20 | 0.38 | 0.22 | 0.11 | 14% | met |
