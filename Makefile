@@ -38,7 +38,7 @@ typical: all
 
 # recorded runs, each hours of one core: the README keeps their results
 corners: all
-	signoff sim signoff/bitzoom.toml conversion --corner ss_cold,ss_hot,ff_hot -j 3 --out build/corners
+	signoff sim sweeps/corners.toml conversion_corner --corner ss_cold,ss_hot,ff_hot -j 3 --out build/corners
 
 mismatch: all
 	signoff sim sweeps/mismatch.toml mismatch_coarse -j 4 --out build/mismatch

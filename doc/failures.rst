@@ -162,3 +162,8 @@ Comparator offset after cancellation limited by the latch
 ---------------------------------------------------------
 
 The first offset-storing comparator, with three low-gain stages storing their offsets on coupling capacitors in az, read 0.054 to 1.058 mV of offset over 20 mismatch samples at ss_hot, and 6 of 20 were over the 0.6 mV limit (comparator bench, schematic). A scratch deck read the stored offsets and the stage outputs just before strobe for the same seeds. The offset left in front of the latch was at most 66 uV referred to the input, mostly the charge-injection mismatch of the first stage's storage switches. The gain in front of the latch was only 34 to 44 at ss_hot, while the double-tail latch with its 2 x 0.13 um input pair had about 8 mV of offset sigma when simulated alone with mismatch, and more than that in the circuit, so the latch over the small gain was the main term. A 4 x 0.5 um latch pair cut the latch's own offset on four of five seeds but not on the fifth, and was not adopted. A fourth stage, a copy of the third, raised the gain in front of the latch to 111 to 211 at ss_hot, and left the first stage and its kick on out and hold as they were. With it the first 15 of the 20 samples at ss_hot read at most 0.272 mV, with a sigma of about 0.17 mV, in a run stopped before its last five samples to free the cores. In the CI run named in the README the worst of 20 samples read 0.096 mV at tt, 0.177 mV at ss_cold and 0.349 mV at ss_hot, and the ff_hot samples had not finished when this was written.
+
+Conversion bench that never stopped at done
+-------------------------------------------
+
+The conversion bench of 5bbaacf ended its run on a delayed copy of done, but its save list left out that node. ngspice then printed "no such node" at every timepoint, never met the stop condition and ran on towards the fixed end of 3.2 ms, so the conversion at tt reached the bench's 110-minute limit and failed the CI run of that commit after 6,989 s. The delayed copy now sits in one file with the readout that both whole-channel benches include, and both benches save it. A run of that readout against ideal sources (done rising at 1.5 ms, n = 14, count = 9) stopped at 1.5016 ms and read back the codes, and with done held low it ended with an error.
