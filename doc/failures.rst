@@ -167,3 +167,8 @@ Conversion bench that never stopped at done
 -------------------------------------------
 
 The conversion bench of 5bbaacf ended its run on a delayed copy of done, but its save list left out that node. ngspice then printed "no such node" at every timepoint, never met the stop condition and ran on towards the fixed end of 3.2 ms, so the conversion at tt reached the bench's 110-minute limit and failed the CI run of that commit after 6,989 s. The delayed copy now sits in one file with the readout that both whole-channel benches include, and both benches save it. A run of that readout against ideal sources (done rising at 1.5 ms, n = 14, count = 9) stopped at 1.5016 ms and read back the codes, and with done held low it ended with an error.
+
+Conversion at tt longer than its bench time-out
+-----------------------------------------------
+
+With the stop node saved, the conversion at tt of the CI run of 9f0e2ce still had no value, because ngspice had not reached done when the bench's 110-minute time-out ended it, after about 108 minutes of one core. The conversion runs about 80 clock periods (the coarse search, two fine halves and their resets) at about 2,650 timepoints a period, and the offset-storing comparator added its four stages to every timepoint. The time-out of the conversion bench is now 180 minutes. The cost itself stays open with simulation_cost.

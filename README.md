@@ -25,7 +25,7 @@ This revision is the whole channel on transistors at the four locked corners, wi
 
 ## Results
 
-The figures of this table come from schematic netlists with estimated wire loads (build/sim), in a CI run of commit 5bbaacf (`.ci/run` on a clean clone with an empty HOME, started at 02:25 beside the tracking runs for its first 40 minutes). That run had not finished when this table was written (after 92 minutes of wall time): the conversion at tt was still running after 73 minutes of one core, and the comparator's 20 samples at ff_hot had begun, so those cells have no figure and the run's verdict and wall time are not known here. Later commits change only documents and the open items. Mismatch rows give the worst of 20 fixed-seed samples at each corner. The margin is the least distance to the limit over the four corners, as a share of the limit. No layout is drawn yet, and the model does not exist yet. Open rows are listed with their reasons in signoff/pending.
+The figures of this table come from schematic netlists with estimated wire loads (build/sim), in a CI run of commit 9f0e2ce (`.ci/run` on a clean clone with an empty HOME, started at 06:07 with the recorded runs below beside it at the lowest priority). That run took 7,062 s of wall time and ended SIGNOFF FAIL, because the conversion at tt had not finished when its bench reached its time-out of 110 minutes, so conversion_typical and supply_current had no value. Every other row had its figure. The bench's time-out is now 180 minutes, and the conversion rows come from `make typical` on commit CONVERSION_COMMIT, named in their cells. Mismatch rows give the worst of 20 fixed-seed samples at each corner. The margin is the least distance to the limit over the four corners, as a share of the limit. No layout is drawn yet, and the model does not exist yet. Open rows are listed with their reasons in signoff/pending.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | margin | status |
 |---|---|---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The figures of this table come from schematic netlists with estimated wire loads
 | integrator_phase_margin (deg) | 55 min | 80.9 | 79.3 | 77.2 | 78.5 | 40% | met |
 | switch_charge_first_cycle (aC, integrator alone) | 35 | 3.2 | 5.2 | 16.6 | 10.7 | 53% | met |
 | switch_charge_later_cycles (aC, integrator alone) | 35 | 12.6 | 17.3 | 13.7 | 25.3 | 28% | met |
-| comparator_offset (mV, after its cancellation in az) | 0.6 | 0.096 | 0.177 | 0.349 | 0.143 (13 of 20 samples when written) | 42% | met at tt, ss_cold and ss_hot; ff_hot unfinished |
+| comparator_offset (mV, after its cancellation in az) | 0.6 | 0.096 | 0.177 | 0.349 | 0.145 | 42% | met |
 | supply_sensitivity (C/V, stretch) | 0.3 | 0.234 | 0.258 | 0.191 | 0.205 | 14% | met |
 | phase_order (clock_order.order_ok) | 1 | 1 | 1 | 1 | 1 | | met |
 | least gap between clock events (us) | 0.1 min | 0.20 | 0.38 | 0.22 | 0.11 | 14% | met |
