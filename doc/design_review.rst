@@ -146,7 +146,7 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
      - X of the core lies within 0.02 of 8 at ss_hot and ff_hot, so coarse_code passes n = 7 and n = 8 there and never judges the k = 8 decision, and no conversion outside tt had given a figure.
      - the channel unproven near threshold at two corners
      - A row on the coarse decisions whose bs disagrees with the sign of a comparator input above 0.3 mV. The conversion bench stops on a delayed copy of done, with room for a repeated fine run.
-     - coarse at every corner (decisions_against_input); make corners (recorded in the README).
+     - coarse at every corner (decisions_against_input); make corners at ss_hot and ff_hot (recorded in the README, the run at ss_cold has no figure).
    * - X3
      - bipolar_core's steering and DEM switches are lv PMOS devices on Q's path with their wells on vdd, and the leakage bench held only the array and lv. With bipolar_core in the bench the I-state leak read 0.51 nA at ff_hot against 0.2 nA.
      - degrades the accuracy margin
@@ -156,7 +156,7 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
      - A coarse step sees two of the six DEM states, so unit-source mismatch moves a coarse decision by about 0.05 of X at X = 8 and 0.1 at X = 21 (one sigma).
      - more one-off coarse codes on mismatched dies
      - The repeat of the fine run repairs such a code. The coarse bench prints X of each period's DEM state.
-     - coarse (x_state of each period); make mismatch and make mismatch-conversion (recorded in the README).
+     - coarse (x_state of each period); make mismatch, four samples at ss_hot and ff_hot (recorded in the README); make mismatch-conversion (not run on this revision).
    * - X5
      - supply_sensitivity and loop_ac never checked that each run finished, and a failed meas keeps the value of the run before.
      - a locked row can pass on a failed run
@@ -171,4 +171,4 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
      - model_agreement needs 64 fine cycles on transistors at each corner, 66 to 110 minutes a corner at the landed cost, and a full conversion at the hot corners repeats its fine run.
      - blocks model_agreement in CI
      - A tracking mode runs the fine conversion from n_start with no coarse search and no repeat, and raises edge when the count ends at either end.
-     - make tracking at the four corners (recorded in the README with its CPU time).
+     - make tracking at tt, ss_hot and ff_hot (recorded in the README with its CPU time, the run at ss_cold has no figure).

@@ -25,7 +25,7 @@ This revision is the whole channel on transistors at the four locked corners, wi
 
 ## Results
 
-The figures of this table come from schematic netlists with estimated wire loads (build/sim), in a CI run of commit 9f0e2ce (`.ci/run` on a clean clone with an empty HOME, started at 06:07 with the recorded runs below beside it at the lowest priority). That run took 7,062 s of wall time and ended SIGNOFF FAIL, because the conversion at tt had not finished when its bench reached its time-out of 110 minutes, so conversion_typical and supply_current had no value. Every other row had its figure. The bench's time-out is now 180 minutes, and the conversion rows come from `make typical` on commit CONVERSION_COMMIT, named in their cells. Mismatch rows give the worst of 20 fixed-seed samples at each corner. The margin is the least distance to the limit over the four corners, as a share of the limit. No layout is drawn yet, and the model does not exist yet. Open rows are listed with their reasons in signoff/pending.
+The figures of this table come from schematic netlists with estimated wire loads (build/sim), in a CI run of commit 9f0e2ce (`.ci/run` on a clean clone with an empty HOME, started at 06:07 with the recorded runs below beside it at the lowest priority). That run took 7,062 s of wall time and ended SIGNOFF FAIL, because the conversion at tt had not finished when its bench reached its time-out of 110 minutes, so conversion_typical and supply_current had no value. Every other row had its figure. The bench's time-out is now 180 minutes, and the conversion rows come from `make typical` on commit 399127c, named in their cells. Mismatch rows give the worst of 20 fixed-seed samples at each corner. The margin is the least distance to the limit over the four corners, as a share of the limit. No layout is drawn yet, and the model does not exist yet. Open rows are listed with their reasons in signoff/pending.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | margin | status |
 |---|---|---|---|---|---|---|---|
@@ -52,37 +52,58 @@ The figures of this table come from schematic netlists with estimated wire loads
 | charge_later_cycles (of X, whole channel) | 0.02 | 0.0033 | 0.0093 | 0.0142 | 0.0150 | 25% | met |
 | gain error of the cycles within 4 of X (%) | | -0.10 | -0.07 | -0.50 | -0.56 | | printed beside |
 | simulation_cost (timepoints a period) | 500 | 2,651 | 2,577 | 2,461 | 2,573 | | open |
-| conversion_typical (x_error) | 0.04 | not finished | | | | | run not finished |
-| supply_current (uA, mean over the conversion) | 9 | not finished | | | | | run not finished |
+| conversion_typical (x_error, make typical on 399127c) | 0.04 | 0.0240 | | | | 40% | met |
+| supply_current (uA, mean over the conversion, make typical on 399127c) | 9 | 6.02 | | | | 33% | met |
 | model_agreement, model_accuracy | 0.04, 1.5 C | | | | | | model not built |
 | logic_bench, logic_reset, logic_routing, slack | | | | | | | not built |
 
 The charge rows of the whole channel compare the step stored on Ci in each cycle of the coarse search with (C/Ci)(VBE - k dVBE) taken from vq and lv of the same run, in units of X, for the cycles whose k is within two of X. The first cycle after each Ci reset is judged apart from the later ones. The gain error beside them is fitted over the cycles whose k is within four of X. The first cycle at ff_hot carries the leakage of the vq junctions into the switch wells on vpark, which differs between the I and 5I states (Design failures, 'Leakage into vq in the I state').
 
-The conversion at tt runs the coarse search and both fine halves, each from a Ci reset, and stops 1.4 us after done. It reads n and count 1 us after done, and X of the core over the last 64 periods. On this revision it had not finished after 73 minutes of one core in the CI run named above, so it has no figure here. The tracking conversion at tt of the new fine run, on the previous comparator, read n = 14 and count = 9, X = 14.1406 against 14.1322 (Tracking conversions).
+The conversion at tt runs the coarse search and both fine halves, each from a Ci reset, and stops 1.2 us to 1.6 us after done. It reads n and count 1 us after done, and X of the core over the last 64 periods. `make typical` on commit 399127c read n = 14 and count = 10, X = 14.1562 against 14.1322 of the core (VBE = 601.8 mV, dVBE = 42.58 mV), with a mean supply current of 6.02 uA from start to done. done rose at 1.546 ms, and the run took about 115 minutes of one core (6,866 s of CPU in the process table) beside the recorded runs below, at 2,682 timepoints a period.
 
 ### Tracking conversions
 
-`make tracking` runs one tracking conversion at each corner: 64 fine cycles from n_start, the coarse code recorded at that corner (14 at tt, 21 at ss_cold, 7 at ss_hot and ff_hot). It ran on commit efdb555, which has this revision's sequencer and bipolar_core wells but the previous comparator (a double-tail latch with sampling capacitors), the previous 0.245 um plate switches of int_switch and no 1 fF wire loads, on schematics, with four runs at once beside up to eight other simulations on 8 cores (`signoff sim sweeps/tracking.toml tracking --corner tt,ss_cold,ss_hot,ff_hot -j 4`).
+`make tracking` runs one tracking conversion at each corner: 64 fine cycles from n_start, the coarse code recorded at that corner (14 at tt, 21 at ss_cold, 7 at ss_hot and ff_hot). It ran on commit 9f0e2ce, on schematics, with its four runs at once at the lowest priority beside the CI run named in Results, then beside the conversions below (`signoff sim sweeps/tracking.toml tracking --corner tt,ss_cold,ss_hot,ff_hot -j 4`). The conversion bench and the tracking bench read their results with the same included readout and stop 1.2 us to 1.6 us after done.
 
-| corner | n | count | edge | X converted | X of the core | x_error | timepoints a period | CPU |
+| corner | n | count | edge | X converted | X of the core | x_error | timepoints a period | CPU (min) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 14 | 9 | 0 | 14.1406 | 14.1322 | 0.0084 | 2,602 | about 90 to 100 min |
-| ss_cold | | | | | | | | stopped after 74 min of CPU, no figure |
-| ss_hot | 7 | 61 | 0 | 7.9531 | 7.9781 | 0.0250 | 2,423 | about 85 to 90 min |
-| ff_hot | 7 | 60 | 0 | 7.9375 | 7.9662 | 0.0287 | 2,542 | about 90 to 100 min |
+| tt | 14 | 10 | 0 | 14.1562 | 14.1322 | 0.0240 | 2,682 | 101 |
+| ss_cold | | | | | | | | no figure, stopped at the bench's 240-minute time-out after at least 140 min of CPU |
+| ss_hot | 7 | 62 | 0 | 7.9688 | 7.9781 | 0.0094 | 2,457 | 90 |
+| ff_hot | 7 | 60 | 0 | 7.9375 | 7.9662 | 0.0287 | 2,582 | 95 |
 
-All three finished runs are within the 0.04 that model_agreement will ask, and none raised edge. The run at ss_cold was stopped to free its core for the CI run, before it reached done, so it has no figure. signoff's log gives no CPU time for each run. The figures above come from the process table, where each run held 87% of a core, and from the total user time of the four runs, 20,879 s. A 64-cycle run therefore costs about 90 minutes of one core, more than twice the 40 minutes that the model's agreement run can afford in CI. That budget is open in signoff/pending.
+The three finished runs are within the 0.04 that model_agreement will ask, and none raised edge. The run at ss_cold had no CPU for most of its first two hours while the CI run held the cores, and it had not reached done when signoff's time-out ended it. The coarse runs of that CI run took 148 s of CPU a period at ss_cold against 85 to 92 s at the other corners, so a 64-cycle run there costs about 165 minutes of one core. signoff's log gives no CPU time for each run, so the CPU column is read from the process table every 30 s until the run ended. A 64-cycle run costs 90 to 101 minutes of one core at tt, ss_hot and ff_hot, more than twice the 40 minutes that the model's agreement run can afford in CI. That budget is open in signoff/pending.
 
 ### Conversions at the other corners
 
-`make corners` converts at ss_cold, ss_hot and ff_hot, and the conversion bench now stops 1.4 us after done, with room for a repeated fine run up to 3.2 ms. It has not been run on this revision, since the tracking runs and the CI run took the machine's cores for the rest of the session, so it has no figure. On commit 232bf77 its runs at ss_hot and ff_hot were voided, because the bench then ended at a fixed 1.62 ms before the repeated fine run, and the one at ss_cold had not finished after 110 minutes.
+`make corners` converts at ss_cold, ss_hot and ff_hot with the conversion bench (coarse search, both fine halves and the repeat where the first run saturates), judged by the project's row conversion_corners (x_error at most 0.04, sweeps/corners.toml). It ran on commit 9f0e2ce beside the runs above (`signoff sim sweeps/corners.toml conversion_corner --corner ss_cold,ss_hot,ff_hot -j 3`, schematic).
+
+| corner | n | count | X converted | X of the core | x_error | done at (ms) | timepoints a period | CPU (min) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | | | | | | | | no figure, stopped at the bench's 240-minute time-out after 150 min of CPU |
+| ss_hot | 7 | 62 | 7.9688 | 7.9781 | 0.0094 | 1.546 | 2,455 | 104 |
+| ff_hot | 7 | 60 | 7.9375 | 7.9662 | 0.0287 | 1.546 | 2,581 | 109 |
+
+At ss_hot and ff_hot the first fine run did not saturate, so neither conversion repeated it, and both read what the tracking run read from the same n. The run at ss_cold was held back by the CI run in the same way as the tracking run there, and has no figure, so conversion_corners stays open in signoff/pending.
 
 The Icarus test of the sequencer alone (make test-rtl) runs X = {7, 8, 14, 21, 22} plus {0, 0.005, 0.02, 0.05, 0.3, 0.5, 0.7, 0.95, 0.98, 0.995}, and X = 21.30, with comparator offsets of -2, -1.35, -1, -0.5, 0, 0.5, 1, 1.35 and 2 fine steps, each in normal mode and in tracking mode from floor(X) and from one off, with a behavioural integrator that resets, swaps and inverts as the analog side does. It adds the earlier named cases and a 150-point sweep of X. Over 2,149 conversions it reports worst_error_x = 0.030, failures = 0 and unknown_outputs = 0. On the same sweep of X and offsets the previous sequencer missed 92 of 459 conversions by more than 0.04 of X, the worst by 1.03.
 
 ### Mismatch
 
-`make mismatch` runs the coarse search with 20 fixed-seed mismatch samples at ss_cold, ss_hot and ff_hot. It has not been run on this revision. The tables below are its runs at ss_hot and ff_hot on the circuits of commit 2fe8487, with the previous comparator (a double-tail latch with a 2 x 0.13 um input pair and no offset cancellation), and they are the failing case of review X1. Beside each code the bench printed the integrator amplifier's offset (summing node against vcm at the end of az, averaged over the search), the least comparator input (out against hold, 0.3 us before strobe) over the five coarse decisions, and the number of decisions whose bs disagrees with the sign of that input. Both corners ran all 20 samples (`signoff sim sweeps/mismatch.toml mismatch_coarse --corner ff_hot -j 3` on commit d61ac45, and the same with `--corner ss_hot -j 10` on commit c30cb15).
+`make mismatch` runs the coarse search with 20 fixed-seed mismatch samples at ss_cold, ss_hot and ff_hot. On this revision only its first four samples at ss_hot and ff_hot have run (`signoff sim sweeps/mismatch.toml mismatch_coarse --corner ss_hot,ff_hot --samples 4 -j 4` on commit 9f0e2ce, schematic), because the whole-channel runs above took the cores for most of the session. All eight read the right code, and no decision went against its comparator input. The charge errors beside them are judged by no row, since the charge rows hold nominal devices, and they show the spread that unit-source mismatch adds to a coarse step.
+
+| corner | sample | X of the core | n | coarse_code | least comparator input (mV) | decisions against the input | first cycle error (of X) | later cycle error (of X) | integrator offset (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 1 | 8.095 | 8 | met | 4.45 | 0 | 0.020 | 0.010 | 3.84 |
+| ss_hot | 2 | 7.962 | 7 | met | 0.12 | 0 | 0.002 | 0.004 | 3.55 |
+| ss_hot | 3 | 7.971 | 7 | met | 6.82 | 0 | 0.011 | 0.048 | 0.46 |
+| ss_hot | 4 | 8.119 | 8 | met | 7.13 | 0 | 0.004 | 0.019 | -4.35 |
+| ff_hot | 1 | 8.082 | 8 | met | 3.43 | 0 | 0.019 | 0.014 | 3.88 |
+| ff_hot | 2 | 7.948 | 7 | met | 1.36 | 0 | 0.006 | 0.007 | 3.73 |
+| ff_hot | 3 | 7.960 | 7 | met | 7.94 | 0 | 0.030 | 0.059 | 0.59 |
+| ff_hot | 4 | 8.107 | 8 | met | 5.56 | 0 | 0.009 | 0.051 | -4.33 |
+
+Sample 2 read a wrong code at both corners with the previous comparator. X of the core of the same seed moved from 7.976 to 7.962 at ss_hot and from 7.963 to 7.948 at ff_hot between the two revisions, whose core and comparator differ, so these need not be the same dies as in the tables below. The tables below are the runs of `make mismatch` at ss_hot and ff_hot on the circuits of commit 2fe8487, with the previous comparator (a double-tail latch with a 2 x 0.13 um input pair and no offset cancellation), and they are the failing case of review X1. Beside each code the bench printed the integrator amplifier's offset (summing node against vcm at the end of az, averaged over the search), the least comparator input (out against hold, 0.3 us before strobe) over the five coarse decisions, and the number of decisions whose bs disagrees with the sign of that input. Both corners ran all 20 samples (`signoff sim sweeps/mismatch.toml mismatch_coarse --corner ff_hot -j 3` on commit d61ac45, and the same with `--corner ss_hot -j 10` on commit c30cb15).
 
 | corner | sample | X of the core | n | coarse_code | integrator offset (mV) | least comparator input (mV) | decisions against the input |
 |---|---|---|---|---|---|---|---|
@@ -132,7 +153,7 @@ The Icarus test of the sequencer alone (make test-rtl) runs X = {7, 8, 14, 21, 2
 
 At ff_hot 4 of 20 samples read a wrong coarse code (samples 2, 5, 12 and 18, n = 8 for X = 7.963, 7.972 and 7.937, and n = 7 for X = 8.038), and at ss_hot 3 of 20 (samples 2, 5 and 18, n = 8 for X = 7.976 and 7.950, and n = 7 for X = 8.049). In each of them but ss_hot sample 2, and in samples that landed within 0.02 of 8 where one off passes, the decision at k = 8 went against the sign of the comparator input, by up to 6.4 mV of input (ff_hot sample 18). In ss_hot sample 2 the comparator followed its input, whose +1.05 mV read as X above 8 for X = 7.976, so there the charge of the step itself was off by about 0.04 of X, more than the charge rows allow on nominal devices. A coarse step sees two of the six DEM states, and unit-source mismatch moves a coarse decision by about 0.05 of X (one sigma) at X = 8 (review case X4), which fits this sample. The coarse bench now prints X of each period's DEM state. The integrator offset of up to 5.3 mV reaches neither the charge, which correlated double sampling cleans, nor the comparator input, whose reference is the output held at the end of az. The comparator's own offset is removed by neither, and it is several millivolts with its 2 x 0.13 um input pair. The plan leaves a wrong coarse code to the fine conversion, whose final count of 0, 1, 63 or 64 repeats the run with n moved by one (review case S3). That repair has not been shown on transistors with mismatch yet. This revision stores the comparator's offset in az (comparator_offset in Results) and cancels what remains between the two fine halves. X of the core itself moves with the sample, from 7.84 to 8.20.
 
-`make mismatch-conversion` converts two mismatched dies at ss_hot (review case R4), sample 2 among them, whose coarse code came out wrong with the previous comparator. It has not been run on this revision, so it has no result.
+`make mismatch-conversion` converts two mismatched dies at ss_hot (review case R4). It was started on commit 9f0e2ce at the lowest priority beside the CI run, had almost no CPU in its first 110 minutes, and was stopped when the conversion bench's time-out of that commit was about to end it, so it has no result. Its bench's time-out is now 240 minutes, and at about 100 to 110 minutes of one core a conversion (more with a repeated fine run) it was not run again in this session.
 
 ### Crossed corners
 
@@ -260,7 +281,7 @@ The bias branches are half units (2 x 4 um) into diodes of 0.5 x 4 um for int_ot
 
 ## Simulation cost
 
-The coarse bench, 290 us of simulated time over 14 clock periods on one thread, counts its own solver timepoints over the eleven periods of the search (simulation_cost). The whole channel takes about 2,400 to 2,600 timepoints a clock period at every corner, against the 500 that a 20-minute conversion needs, and 62 to 100 s of CPU a period. Every bench takes its step control from spice/solver.sp: second-order gear, reltol = 1e-5 and steps of at most 30 ns, and the co-simulated sequencer forces trtol to 1.
+The coarse bench, 290 us of simulated time over 14 clock periods on one thread, counts its own solver timepoints over the eleven periods of the search (simulation_cost). The whole channel takes about 2,450 to 2,700 timepoints a clock period at every corner, against the 500 that a 20-minute conversion needs. In the CI run of 9f0e2ce the coarse runs took 85 to 92 s of CPU a period at tt, ss_hot and ff_hot and 148 s at ss_cold. A conversion at tt takes about 115 minutes of one core and a 64-cycle tracking run 90 to 101 minutes, and at ss_cold each takes more than two hours. The CI run therefore lasts about as long as the conversion at tt, and the conversion bench's time-out is 180 minutes. Every bench takes its step control from spice/solver.sp: second-order gear, reltol = 1e-5 and steps of at most 30 ns, and the co-simulated sequencer forces trtol to 1.
 
 Looser control stops the transient. The kit's PSP103 MOS model applies no voltage limiting, so a step across an edge that the circuit times itself (a cell of the clock chain, the int_switch gates, the mv edge, the comparator latch) can throw a node to millions of volts, and ngspice retries the cut step from that iterate until the JUNCAP2 junction term of PSP103 takes the square root of a negative number (Design failures, 'Solver lost to NaN at edges that set no breakpoint'). The gate-stack and gate-logic nodes of int_switch, bipolar_core and lv_switch now carry 1 fF wire loads, which delay these stops, but none of the recorded relaxations (reltol 1e-4, xtrtol 7, xtrtol 3, a 60 ns limit, reltol 2e-5 with 40 ns) ran at every corner with fewer than 1,890 timepoints a period, so simulation_cost stays open with its figures in signoff/pending.
 
@@ -268,7 +289,7 @@ Looser control stops the transient. The kit's PSP103 MOS model applies no voltag
 
 The project needs xschem, ngspice 45 with d_cosim, Icarus Verilog, the IHP SG13G2 kit under $PDK_ROOT and `signoff`, the sign-off command of this workplace. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off; SIGNOFF OPEN means that every failing item is on the pending list.
 
-A typical conversion, which prints n, count, the converted X and X of the core operating point, takes about 70 to 80 minutes of one core (the conversion at tt of the CI run named in Results):
+A typical conversion, which prints n, count, the converted X and X of the core operating point, takes about 115 minutes of one core (`make typical` on commit 399127c, Results):
 
     make typical
 
