@@ -171,4 +171,4 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
      - model_agreement needs 64 fine cycles on transistors at each corner, 66 to 110 minutes a corner at the landed cost, and a full conversion at the hot corners repeats its fine run.
      - blocks model_agreement in CI
      - A tracking mode runs the fine conversion from n_start with no coarse search and no repeat, and raises edge when the count ends at either end.
-     - make tracking at tt, ss_hot and ff_hot (recorded in the README with its CPU time, the run at ss_cold has no figure).
+     - make tracking at the four corners (recorded in the README with its CPU time).

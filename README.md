@@ -68,11 +68,11 @@ The conversion at tt runs the coarse search and both fine halves, each from a Ci
 | corner | n | count | edge | X converted | X of the core | x_error | timepoints a period | CPU (min) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 14 | 10 | 0 | 14.1562 | 14.1322 | 0.0240 | 2,682 | 101 |
-| ss_cold | | | | | | | | no figure, stopped at the bench's 240-minute time-out after at least 140 min of CPU |
+| ss_cold | 21 | 28 | 0 | 21.4375 | 21.4441 | 0.0062 | 2,599 | 150 |
 | ss_hot | 7 | 62 | 0 | 7.9688 | 7.9781 | 0.0094 | 2,457 | 90 |
 | ff_hot | 7 | 60 | 0 | 7.9375 | 7.9662 | 0.0287 | 2,582 | 95 |
 
-The three finished runs are within the 0.04 that model_agreement will ask, and none raised edge. The run at ss_cold had no CPU for most of its first two hours while the CI run held the cores, and it had not reached done when signoff's time-out ended it. The coarse runs of that CI run took 148 s of CPU a period at ss_cold against 85 to 92 s at the other corners, so a 64-cycle run there costs about 165 minutes of one core. signoff's log gives no CPU time for each run, so the CPU column is read from the process table every 30 s until the run ended. A 64-cycle run costs 90 to 101 minutes of one core at tt, ss_hot and ff_hot, more than twice the 40 minutes that the model's agreement run can afford in CI. That budget is open in signoff/pending.
+All four runs are within the 0.04 that model_agreement will ask (the project's row tracking_conversion in sweeps/tracking.toml), and none raised edge. signoff's log gives no CPU time for each run, so the CPU column is read from the process table every 30 s until the run ended. The run at ss_cold had about a quarter of a core for its first two hours while the CI run held the cores, and finished 3 minutes before its 240-minute time-out. A 64-cycle run costs 90 to 101 minutes of one core at tt, ss_hot and ff_hot and 150 minutes at ss_cold, more than twice the 40 minutes that the model's agreement run can afford in CI. That budget is open in signoff/pending.
 
 ### Conversions at the other corners
 
@@ -84,7 +84,7 @@ The three finished runs are within the 0.04 that model_agreement will ask, and n
 | ss_hot | 7 | 62 | 7.9688 | 7.9781 | 0.0094 | 1.546 | 2,455 | 104 |
 | ff_hot | 7 | 60 | 7.9375 | 7.9662 | 0.0287 | 1.546 | 2,581 | 109 |
 
-At ss_hot and ff_hot the first fine run did not saturate, so neither conversion repeated it, and both read what the tracking run read from the same n. The run at ss_cold was held back by the CI run in the same way as the tracking run there, and has no figure, so conversion_corners stays open in signoff/pending.
+At ss_hot and ff_hot the first fine run did not saturate, so neither conversion repeated it, and both read what the tracking run read from the same n. The run at ss_cold was held back by the CI run in the same way as the tracking run there, and reached its time-out before done, so it has no figure and conversion_corners stays open in signoff/pending. The tracking run at ss_cold from n = 21 read an x_error of 0.0062.
 
 The Icarus test of the sequencer alone (make test-rtl) runs X = {7, 8, 14, 21, 22} plus {0, 0.005, 0.02, 0.05, 0.3, 0.5, 0.7, 0.95, 0.98, 0.995}, and X = 21.30, with comparator offsets of -2, -1.35, -1, -0.5, 0, 0.5, 1, 1.35 and 2 fine steps, each in normal mode and in tracking mode from floor(X) and from one off, with a behavioural integrator that resets, swaps and inverts as the analog side does. It adds the earlier named cases and a 150-point sweep of X. Over 2,149 conversions it reports worst_error_x = 0.030, failures = 0 and unknown_outputs = 0. On the same sweep of X and offsets the previous sequencer missed 92 of 459 conversions by more than 0.04 of X, the worst by 1.03.
 
@@ -281,7 +281,7 @@ The bias branches are half units (2 x 4 um) into diodes of 0.5 x 4 um for int_ot
 
 ## Simulation cost
 
-The coarse bench, 290 us of simulated time over 14 clock periods on one thread, counts its own solver timepoints over the eleven periods of the search (simulation_cost). The whole channel takes about 2,450 to 2,700 timepoints a clock period at every corner, against the 500 that a 20-minute conversion needs. In the CI run of 9f0e2ce the coarse runs took 85 to 92 s of CPU a period at tt, ss_hot and ff_hot and 148 s at ss_cold. A conversion at tt takes about 115 minutes of one core and a 64-cycle tracking run 90 to 101 minutes, and at ss_cold each takes more than two hours. The CI run therefore lasts about as long as the conversion at tt, and the conversion bench's time-out is 180 minutes. Every bench takes its step control from spice/solver.sp: second-order gear, reltol = 1e-5 and steps of at most 30 ns, and the co-simulated sequencer forces trtol to 1.
+The coarse bench, 290 us of simulated time over 14 clock periods on one thread, counts its own solver timepoints over the eleven periods of the search (simulation_cost). The whole channel takes about 2,450 to 2,700 timepoints a clock period at every corner, against the 500 that a 20-minute conversion needs. In the CI run of 9f0e2ce the coarse runs took 85 to 92 s of CPU a period at tt, ss_hot and ff_hot and 148 s at ss_cold. A conversion at tt takes about 115 minutes of one core and a 64-cycle tracking run 90 to 101 minutes, and at ss_cold a tracking run takes 150 minutes and a conversion more than that. The CI run therefore lasts about as long as the conversion at tt, and the conversion bench's time-out is 180 minutes. Every bench takes its step control from spice/solver.sp: second-order gear, reltol = 1e-5 and steps of at most 30 ns, and the co-simulated sequencer forces trtol to 1.
 
 Looser control stops the transient. The kit's PSP103 MOS model applies no voltage limiting, so a step across an edge that the circuit times itself (a cell of the clock chain, the int_switch gates, the mv edge, the comparator latch) can throw a node to millions of volts, and ngspice retries the cut step from that iterate until the JUNCAP2 junction term of PSP103 takes the square root of a negative number (Design failures, 'Solver lost to NaN at edges that set no breakpoint'). The gate-stack and gate-logic nodes of int_switch, bipolar_core and lv_switch now carry 1 fF wire loads, which delay these stops, but none of the recorded relaxations (reltol 1e-4, xtrtol 7, xtrtol 3, a 60 ns limit, reltol 2e-5 with 40 ns) ran at every corner with fewer than 1,890 timepoints a period, so simulation_cost stays open with its figures in signoff/pending.
 
