@@ -90,7 +90,7 @@ The Icarus test of the sequencer alone (make test-rtl) runs X = {7, 8, 14, 21, 2
 
 ### Mismatch
 
-`make mismatch` runs the coarse search with 20 fixed-seed mismatch samples at ss_cold, ss_hot and ff_hot. On this revision only its first four samples at ss_hot and ff_hot have run (`signoff sim sweeps/mismatch.toml mismatch_coarse --corner ss_hot,ff_hot --samples 4 -j 4` on commit 9f0e2ce, schematic), because the whole-channel runs above took the cores for most of the session. All eight read the right code, and no decision went against its comparator input. The charge errors beside them are judged by no row, since the charge rows hold nominal devices, and they show the spread that unit-source mismatch adds to a coarse step.
+`make mismatch` runs the coarse search with 20 fixed-seed mismatch samples at ss_cold, ss_hot and ff_hot. On this revision only its first four samples at each corner have run (`signoff sim sweeps/mismatch.toml mismatch_coarse --corner ss_hot,ff_hot --samples 4 -j 4` on commit 9f0e2ce, and the same at ss_cold, schematic), because the whole-channel runs above took the cores for most of the session. All twelve read the right code, and no decision went against its comparator input. The charge errors beside them are judged by no row, since the charge rows hold nominal devices, and they show the spread that unit-source mismatch adds to a coarse step.
 
 | corner | sample | X of the core | n | coarse_code | least comparator input (mV) | decisions against the input | first cycle error (of X) | later cycle error (of X) | integrator offset (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -102,6 +102,10 @@ The Icarus test of the sequencer alone (make test-rtl) runs X = {7, 8, 14, 21, 2
 | ff_hot | 2 | 7.948 | 7 | met | 1.36 | 0 | 0.006 | 0.007 | 3.73 |
 | ff_hot | 3 | 7.960 | 7 | met | 7.94 | 0 | 0.030 | 0.059 | 0.59 |
 | ff_hot | 4 | 8.107 | 8 | met | 5.56 | 0 | 0.009 | 0.051 | -4.33 |
+| ss_cold | 1 | 21.577 | 21 | met | 13.28 | 0 | 0.022 | 0.011 | 3.92 |
+| ss_cold | 2 | 21.499 | 21 | met | 14.03 | 0 | 0.006 | 0.021 | 3.54 |
+| ss_cold | 3 | 21.392 | 21 | met | 3.20 | 0 | 0.063 | 0.051 | -0.25 |
+| ss_cold | 4 | 21.566 | 21 | met | 13.76 | 0 | 0.041 | 0.016 | -5.36 |
 
 Sample 2 read a wrong code at both corners with the previous comparator. X of the core of the same seed moved from 7.976 to 7.962 at ss_hot and from 7.963 to 7.948 at ff_hot between the two revisions, whose core and comparator differ, so these need not be the same dies as in the tables below. The tables below are the runs of `make mismatch` at ss_hot and ff_hot on the circuits of commit 2fe8487, with the previous comparator (a double-tail latch with a 2 x 0.13 um input pair and no offset cancellation), and they are the failing case of review X1. Beside each code the bench printed the integrator amplifier's offset (summing node against vcm at the end of az, averaged over the search), the least comparator input (out against hold, 0.3 us before strobe) over the five coarse decisions, and the number of decisions whose bs disagrees with the sign of that input. Both corners ran all 20 samples (`signoff sim sweeps/mismatch.toml mismatch_coarse --corner ff_hot -j 3` on commit d61ac45, and the same with `--corner ss_hot -j 10` on commit c30cb15).
 
