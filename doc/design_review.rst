@@ -156,7 +156,7 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
      - A coarse step sees two of the six DEM states, so unit-source mismatch moves a coarse decision by about 0.05 of X at X = 8 and 0.1 at X = 21 (one sigma).
      - more one-off coarse codes on mismatched dies
      - The repeat of the fine run repairs such a code. The coarse bench prints X of each period's DEM state.
-     - coarse (x_state of each period); make mismatch, four samples at ss_hot and ff_hot (recorded in the README); make mismatch-conversion (not run on this revision).
+     - coarse (x_state of each period); make mismatch, four samples at each of its corners (recorded in the README); make mismatch-conversion (not run on this revision).
    * - X5
      - supply_sensitivity and loop_ac never checked that each run finished, and a failed meas keeps the value of the run before.
      - a locked row can pass on a failed run
