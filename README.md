@@ -285,7 +285,7 @@ The bias branches are half units (2 x 4 um) into diodes of 0.5 x 4 um for int_ot
 
 ## Simulation cost
 
-The coarse bench, 290 us of simulated time over 14 clock periods on one thread, counts its own solver timepoints over the eleven periods of the search (simulation_cost). The whole channel takes about 2,450 to 2,700 timepoints a clock period at every corner, against the 500 that a 20-minute conversion needs. In the CI run of 9f0e2ce the coarse runs took 85 to 92 s of CPU a period at tt, ss_hot and ff_hot and 148 s at ss_cold. A conversion at tt takes about 115 minutes of one core and a 64-cycle tracking run 90 to 101 minutes, and at ss_cold a tracking run takes 150 minutes and a conversion more than that. The CI run therefore lasts about as long as the conversion at tt, and the conversion bench's time-out is 180 minutes. Every bench takes its step control from spice/solver.sp: second-order gear, reltol = 1e-5 and steps of at most 30 ns, and the co-simulated sequencer forces trtol to 1.
+The coarse bench, 290 us of simulated time over 14 clock periods on one thread, counts its own solver timepoints over the eleven periods of the search (simulation_cost). The whole channel takes about 2,450 to 2,700 timepoints a clock period at every corner, against the 500 that a 20-minute conversion needs. In the CI run of 9f0e2ce the coarse runs took 85 to 92 s of CPU a period at tt, ss_hot and ff_hot and 148 s at ss_cold. A conversion at tt takes about 115 minutes of one core and a 64-cycle tracking run 90 to 101 minutes, and at ss_cold a tracking run takes 150 minutes and a conversion more than that. The CI run therefore lasts about as long as the conversion at tt plus about 8 minutes of netlisting and the Icarus test before it starts, about 125 minutes, which is over CI's limit of 120 minutes. The conversion bench's time-out is 180 minutes so that the run gives its figure, and the wall time stays open in signoff/pending with the cost. Every bench takes its step control from spice/solver.sp: second-order gear, reltol = 1e-5 and steps of at most 30 ns, and the co-simulated sequencer forces trtol to 1.
 
 Looser control stops the transient. The kit's PSP103 MOS model applies no voltage limiting, so a step across an edge that the circuit times itself (a cell of the clock chain, the int_switch gates, the mv edge, the comparator latch) can throw a node to millions of volts, and ngspice retries the cut step from that iterate until the JUNCAP2 junction term of PSP103 takes the square root of a negative number (Design failures, 'Solver lost to NaN at edges that set no breakpoint'). The gate-stack and gate-logic nodes of int_switch, bipolar_core and lv_switch now carry 1 fF wire loads, which delay these stops, but none of the recorded relaxations (reltol 1e-4, xtrtol 7, xtrtol 3, a 60 ns limit, reltol 2e-5 with 40 ns) ran at every corner with fewer than 1,890 timepoints a period, so simulation_cost stays open with its figures in signoff/pending.
 
